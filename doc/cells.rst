@@ -68,13 +68,23 @@ Requirements on the DCO cells
 
 A PLL changes the tune code while the ring runs. Connecting a switched leg's gate from VSS to VBN
 shares charge between the leg gates and the VBN line (VBP likewise), so the bias falls before the
-bias cell restores it, and the ring can slow down or stall on a step that should speed it up. The
-DCO cells must therefore meet a tune-step requirement besides the locked rows:
+bias cell restores it, and the ring slows down on a step that should speed it up. The tune bench
+steps the code with the ring running (0 to 1, 1 to 0, 0 to 4, 4 to 0 and 3 to 4, chained in one
+transient a corner) on the routed block, and two locked rows bound the result at both corners:
 
-- A bench steps the tune code with the ring running, up and down between neighbouring codes and
-  from code 0 to code 4 and back, at both corners.
-- A row bounds the longest ring period after each step and the time until the period settles to
-  its new value.
-- The bias cell's output drive or the decoupling on VBN and VBP is sized to meet that row.
+.. list-table::
+   :header-rows: 1
 
-This stands as ``release:row:dco_tune_step`` in ``signoff/pending`` until the bench exists.
+   * - Row
+     - Figure
+     - Limit
+   * - dco_tune_wrong_way
+     - largest period after a step beyond the old settled period in the wrong direction, worst step
+     - at most 2% of the old period
+   * - dco_tune_settle
+     - time until every period stays within 1% of the new settled period, worst step
+     - at most 20 ns
+
+The bias cell's output drive and the decoupling on VBN and VBP are sized to meet both rows. They
+stand as ``sprit:spec:dco_tune_wrong_way`` and ``sprit:spec:dco_tune_settle`` in
+``signoff/pending`` until the DCO cells and the tune bench exist.
