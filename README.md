@@ -18,7 +18,8 @@ Two commands do all set-up on a fresh machine, from the repository's root:
 
 `klayout -e -rm sprit/klayout_macro.py` opens KLayout with the PCell library "Sprit"
 (DelayElement, TaperedDriver) loaded. `make views` copies the rebuilt views over `views/` after a green run; commit them with the change
-that moved them. `.ci/run` installs what is missing and runs `make check`.
+that moved them. `.ci/run` installs what is missing and runs `make check`. `python -m sprit.cdlcheck` compares
+every device of each CDL with the stage sizes of its PCell (fingers, total width, length); pytest runs it.
 
 ## Tools
 
