@@ -3,6 +3,7 @@ import datetime
 import json
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -537,30 +538,100 @@ def summary(res):
 # AFTER EXTRACTION
 
 KIT_PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_buf_8": ["X", "A", "VDD", "VSS"]}
-VIEWS = {"pre": "schematic", "post": "extracted"}
+VIEWS = {"pre": "schematic", "pre0": "pre_layout=0", "post": "extracted"}
 
 
-def postlayout(folder):
-    """The delay-line and drv8 benches on the drawn cells, from the schematic (the CDL and the kit's netlist)
-    and from signoff extract's netlists in folder."""
+def finger_variants(spec):
+    """[(net, width in um)] from NET=W[,W..]; raises if garbled, off the finger grid or over the row's pMOS limit."""
+    net, sep, values = spec.partition("=")
+    if not sep or not net or any(ch.isspace() for ch in net):
+        raise SimError(f"--pmos-finger {spec!r}: not NET=WIDTH[,WIDTH..] with widths in um")
+    out = []
+    for v in values.split(","):
+        if not re.fullmatch(r"\d+(\.\d+)?", v):
+            raise SimError(f"--pmos-finger {spec!r}: garbled width {v!r}")
+        w = float(v)
+        if not 0 < w <= PMAX:
+            raise SimError(f"--pmos-finger {spec!r}: {v} um is outside the row's pMOS finger range (0, {PMAX}] um")
+        if abs(w / GRID - round(w / GRID)) > 1e-6:
+            raise SimError(f"--pmos-finger {spec!r}: {v} um is off the {GRID} um finger grid")
+        out.append((net, snap(w)))
+    return out
+
+
+def rescale(text, net, width):
+    """(subcircuit text with the pMOS fingers that net gates at width um, their old widths in um); the diffusion
+    of each finger follows the width and the wiring stays. Raises if net gates no pMOS."""
+    lines, old = [], []
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) < 6 or f[5] != "sg13_lv_pmos" or f[2] != net:
+            lines.append(ln)
+            continue
+        p = dict(x.split("=", 1) for x in f[6:])
+        if number(p.get("ng", "1")) != 1 or not {"as", "ad", "ps", "pd"} <= set(p):
+            raise SimError(f"{f[0]} on {net}: not one finger with its drawn diffusion (ng, as, ad, ps, pd)")
+        w = number(p["w"]) * 1e6
+        p["w"] = f"{width:g}u"
+        for area_key, perimeter_key in (("as", "ps"), ("ad", "pd")):
+            area, perimeter = number(p[area_key]) * 1e12, number(p[perimeter_key]) * 1e6
+            top_bottom = 2 * area / w   # top and bottom edges keep their length, area and side edges scale with w
+            if perimeter < top_bottom - 1e-9:
+                raise SimError(f"{f[0]} on {net}: perimeter {perimeter:g} um too short for area {area:g} um^2")
+            p[area_key] = f"{area * width / w:.6g}p"
+            p[perimeter_key] = f"{top_bottom + (perimeter - top_bottom) * width / w:.6g}u"
+        lines.append(" ".join(f[:6] + [f"{k}={v}" for k, v in p.items()]))
+        old.append(round(w, 4))
+    if not old:
+        raise SimError(f"net {net} gates no pMOS")
+    return "\n".join(lines) + "\n", sorted(set(old))
+
+
+def layout_allowance_off(text):
+    """Subcircuit text with pre_layout=0 on every MOS device."""
+    out = []
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) >= 6 and f[5] in MOS:
+            ln = " ".join([x for x in f if not x.startswith("pre_layout=")] + ["pre_layout=0"])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def drv_worst(m, b):
+    """Worst delay ratio (and where) and worst input capacitance ratio to sg13g2_buf_8 over corners."""
+    (c, e), ratio = worst({(c, e): m[c][e] / b[c][e] for c in CORNERS for e in ("rise", "fall")})
+    return {"delay_ratio": ratio, "delay_ratio_at": f"{c} {e}",
+            "cin_ratio": worst({c: m[c]["cin"] / b[c]["cin"] for c in CORNERS})[1]}
+
+
+def postlayout(folder, command, variants=()):
+    """The delay-line and drv8 benches on the drawn cells from the schematic (the CDL and the kit's netlist), the
+    schematic with pre_layout=0 and signoff extract's netlists in folder; variants: (gate net, width) of
+    sprit_clkdrv_8's extracted pMOS fingers to rerun the drv8 bench with."""
     t0 = time.time()
-    kit_paths(os.environ.get("PDK_ROOT", ""))
+    k = kit_paths(os.environ.get("PDK_ROOT", ""))
     C, folder = list(CORNERS), Path(folder)
     vdd = {c: CORNERS[c][1] for c in C}
     sch = {c: netlist(Path("cells") / f"{c}.cdl", c, CELLS[c]["ports"]) for c in CELLS}
     ext = {c: netlist(folder / f"{c}.spice", c, CELLS[c]["ports"]) for c in CELLS}
     kit = "".join(netlist(folder / f"{c}.spice", c, ports) for c, ports in KIT_PORTS.items())
+    kit_sch = "".join(netlist(k["cells"], c, ports) for c, ports in KIT_PORTS.items())
+    trial = {f"v{i}": rescale(ext["sprit_clkdrv_8"], net, w) for i, (net, w) in enumerate(variants)}
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # both views, both corners
+    # three views, both corners
+    views = {"pre": (sch, ""), "pre0": ({c: layout_allowance_off(t) for c, t in sch.items()},
+                                        layout_allowance_off(kit_sch)), "post": (ext, kit)}
     jobs = {}
     for c in C:
-        for v, cells, k in (("pre", sch, ""), ("post", ext, kit)):
+        for v, (cells, kit_text) in views.items():
             jobs[f"line_{v}_{c}"] = line_bench(c, [cells["sprit_tdc_delay"]])
-            jobs[f"drv_{v}_{c}"] = drv_bench(c, {"d": cells["sprit_clkdrv_8"], "b": None}, k)
+            jobs[f"drv_{v}_{c}"] = drv_bench(c, {"d": cells["sprit_clkdrv_8"], "b": None}, kit_text)
+        if trial:
+            jobs[f"trial_{c}"] = drv_bench(c, {t: text for t, (text, _) in trial.items()}, kit)
     r = run_all(jobs)
-    res = {"date": datetime.date.today().isoformat(), "run": f"python -m sprit.sizing --extracted {folder}",
-           "corners": CORNERS}
+    res = {"date": datetime.date.today().isoformat(), "run": command, "corners": CORNERS, "worst": {}}
     for v in VIEWS:
         res[v] = {}
         for c in C:
@@ -568,17 +639,26 @@ def postlayout(folder):
             res[v][c] = {"tdc": line_measure(r[f"line_{v}_{c}"], 0, vdd[c]), "drv": d, "buf8": b,
                          "ratios": {e: d[e] / b[e] for e in ("rise", "fall", "rise_from_inv1", "fall_from_inv1",
                                                              "cin")}}
+        res["worst"][v] = drv_worst({c: res[v][c]["drv"] for c in C}, {c: res[v][c]["buf8"] for c in C})
+
+    # pMOS finger variants against the extracted buf_8
+    res["variants"] = []
+    for i, (net, w) in enumerate(variants):
+        m = {c: drv_measure(r[f"trial_{c}"], f"v{i}", vdd[c]) for c in C}
+        res["variants"].append({"net": net, "width": w, "extracted_widths": trial[f"v{i}"][1], "sim": m,
+                                **drv_worst(m, {c: res["post"][c]["buf8"] for c in C})})
     write_results(res, t0, post_summary)
 
 
 def post_summary(res):
     ps = lambda x: f"{x * 1e12:.2f}"  # noqa: E731
-    out = [f"{res['run']}, {res['date']}, {res['seconds']} s; schematic (CDL, the kit's netlist) beside extracted"]
+    out = [f"{res['run']}, {res['date']}, {res['seconds']} s; schematic (CDL, the kit's netlist), the same with"
+           " pre_layout=0 on every MOS device, extracted"]
     out.append("sprit_tdc_delay in a line with its tap load: rise, fall, mismatch, LSB, slew rise / fall")
     for c in CORNERS:
         for v, name in VIEWS.items():
             m = res[v][c]["tdc"]
-            out.append(f"  {c} {name:9}: rise {ps(m['rise'])} fall {ps(m['fall'])} ps,"
+            out.append(f"  {c} {name:12}: rise {ps(m['rise'])} fall {ps(m['fall'])} ps,"
                        f" mismatch {m['mismatch_pct']:.2f} %, LSB {ps(m['lsb'])} ps,"
                        f" slew {ps(m['rise_slew'])} / {ps(m['fall_slew'])} ps")
     out.append("sprit_clkdrv_8 and sg13g2_buf_8 from sg13g2_inv_1 into 100 fF: rise, fall, skew, cin; ratios to buf_8")
@@ -586,29 +666,57 @@ def post_summary(res):
         for v, name in VIEWS.items():
             x = res[v][c]
             for cell, m in (("sprit_clkdrv_8", x["drv"]), ("sg13g2_buf_8", x["buf8"])):
-                out.append(f"  {c} {name:9} {cell:14}: rise {ps(m['rise'])} fall {ps(m['fall'])} ps,"
+                out.append(f"  {c} {name:12} {cell:14}: rise {ps(m['rise'])} fall {ps(m['fall'])} ps,"
                            f" skew {m['skew_pct']:+.2f} %, cin {m['cin'] * 1e15:.2f} fF,"
                            f" slew {ps(m['rise_slew'])} / {ps(m['fall_slew'])} ps")
             q = x["ratios"]
-            out.append(f"  {c} {name:9} ratios        : rise {q['rise']:.3f} fall {q['fall']:.3f} (from the inv_1"
+            out.append(f"  {c} {name:12} ratios        : rise {q['rise']:.3f} fall {q['fall']:.3f} (from the inv_1"
                        f" input {q['rise_from_inv1']:.3f} / {q['fall_from_inv1']:.3f}), cin {q['cin']:.3f}")
+    for v, name in VIEWS.items():
+        w = res["worst"][v]
+        out.append(f"  {name:12} worst delay ratio {w['delay_ratio']:.3f} ({w['delay_ratio_at']}),"
+                   f" worst cin ratio {w['cin_ratio']:.3f}")
+    if res["variants"]:
+        out.append("sprit_clkdrv_8 extracted, pMOS fingers of one stage at another width (diffusion rescaled, wiring as"
+                   " extracted): rise, fall, skew, cin; ratios to the extracted buf_8")
+    for x in res["variants"]:
+        was = ", ".join(f"{w:g}" for w in x["extracted_widths"])
+        out.append(f"  {x['net']} pMOS finger {x['width']:g} um (extracted {was} um):"
+                   f" worst delay ratio {x['delay_ratio']:.3f} ({x['delay_ratio_at']}),"
+                   f" worst cin ratio {x['cin_ratio']:.3f}")
+        for c in CORNERS:
+            m = x["sim"][c]
+            out.append(f"    {c}: rise {ps(m['rise'])} fall {ps(m['fall'])} ps, skew {m['skew_pct']:+.2f} %,"
+                       f" cin {m['cin'] * 1e15:.2f} fF")
     return "\n".join(out) + "\n"
 
 
 def cli(argv=None):
     global OUT, JOBS
+    argv = sys.argv[1:] if argv is None else argv
     ap = argparse.ArgumentParser(prog="python -m sprit.sizing")
     ap.add_argument("--extracted", metavar="DIR",
                     help="run the delay-line and drv8 benches on the netlists of signoff extract in DIR instead of"
                     f" sizing; writes under {POST}/")
+    ap.add_argument("--pmos-finger", action="append", default=[], metavar="NET=W[,W..]",
+                    help="with --extracted: rerun the drv8 bench on the extracted sprit_clkdrv_8 with the pMOS fingers"
+                    " that NET gates at each width W (um); may be repeated")
     ap.add_argument("-j", type=int, default=JOBS, help=f"ngspice processes at once (default {JOBS})")
     args = ap.parse_args(argv)
     if args.j < 1:
         ap.error("-j must be at least 1")
+    if args.pmos_finger and not args.extracted:
+        ap.error("--pmos-finger needs --extracted")
+    try:
+        variants = [v for spec in args.pmos_finger for v in finger_variants(spec)]
+    except SimError as e:
+        ap.error(str(e))
+    if len(set(variants)) != len(variants):
+        ap.error("--pmos-finger: a width is given twice for one net")
     JOBS = args.j
     if args.extracted:
         OUT = POST
-        postlayout(args.extracted)
+        postlayout(args.extracted, " ".join(["python -m sprit.sizing"] + [shlex.quote(a) for a in argv]), variants)
     else:
         main()
 

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -101,7 +100,6 @@ def test_row_template_is_enforced(stage):
         S.check_stage(stage)
 
 
-@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the kit")
 def test_failed_simulation_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(S, "OUT", tmp_path)
     text, vectors = S.fit_bench("typ_1p20V_25C")
@@ -182,3 +180,87 @@ def test_missing_extracted_netlist_fails_before_any_run(tmp_path, monkeypatch):
 def test_no_jobs_is_refused():
     with pytest.raises(SystemExit):
         S.cli(["-j", "0"])
+
+
+def test_rescaled_fingers_get_the_diffusion_of_the_new_width():
+    text = S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS)
+    new, old = S.rescale(text, "A", 1.12)
+    assert old == [1.06]
+    devices = {ln.split()[0]: dict(x.split("=", 1) for x in ln.split()[6:]) for ln in new.splitlines()
+               if "sg13_lv_" in ln}
+    x0 = {k: S.number(v) for k, v in devices["X0"].items()}
+    # 1.12 um fingers with 0.38 um shared and 0.34 um end diffusions, the shared one split between two fingers
+    assert x0["w"] == pytest.approx(1.12e-6)
+    assert x0["ad"] == pytest.approx(0.19 * 1.12e-12) and x0["pd"] == pytest.approx((0.38 + 1.12) * 1e-6)
+    assert x0["as"] == pytest.approx(0.34 * 1.12e-12) and x0["ps"] == pytest.approx(2 * (0.34 + 1.12) * 1e-6)
+    assert devices["X3"]["w"] == "0.74u" and devices["X4"]["ad"] == "0.1406p"
+    assert [ln for ln in new.splitlines() if "sg13_lv_pmos" not in ln] == \
+        [ln for ln in text.splitlines() if "sg13_lv_pmos" not in ln]
+
+
+def test_rescaling_to_the_drawn_width_changes_nothing():
+    text = S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS)
+    new = S.rescale(text, "A", 1.06)[0]
+    for a, b in zip(text.split(), new.split()):
+        assert a == b or S.number(a.split("=")[1]) == pytest.approx(S.number(b.split("=")[1]))
+
+
+@pytest.mark.parametrize("net", ["Y", "VDD", "n9", "A"])
+def test_net_gating_no_pmos_raises(net):
+    text = S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS)
+    text = re.sub(r"^(\S+ \S+) A (.* sg13_lv_pmos .*)$", r"\1 B \2", text, flags=re.M)
+    with pytest.raises(S.SimError, match=f"net {net} gates no pMOS"):
+        S.rescale(text, net, 1.1)
+
+
+def test_finger_variants_read():
+    assert S.finger_variants("n1=1.17,1.19,1.21") == [("n1", 1.17), ("n1", 1.19), ("n1", 1.21)]
+    assert S.finger_variants(f"A={S.MAX_PMOS_FINGER}") == [("A", S.MAX_PMOS_FINGER)]
+
+
+@pytest.mark.parametrize("spec, match", [
+    (f"A={S.MAX_PMOS_FINGER + S.GRID:.2f}", "finger range"), ("A=0", "finger range"), ("A=1.175", "grid"),
+    ("A", "NET=WIDTH"), ("=1.1", "NET=WIDTH"), ("A B=1.1", "NET=WIDTH"),
+    ("A=", "garbled width"), ("A=1.17,", "garbled width"), ("A=1.17u", "garbled width"), ("A=1.1x", "garbled width"),
+])
+def test_bad_finger_variant_raises(spec, match):
+    with pytest.raises(S.SimError, match=match):
+        S.finger_variants(spec)
+
+
+@pytest.mark.parametrize("spec", [f"n1={S.MAX_PMOS_FINGER + S.GRID:.2f}", "n1=1.17,1.1.9", "n1=1.17,1.17"])
+def test_bad_finger_option_fails_before_any_run(tmp_path, monkeypatch, spec):
+    monkeypatch.setattr(S, "POST", tmp_path / "out")
+    monkeypatch.setattr(S, "OUT", S.OUT)
+    monkeypatch.setattr(S, "JOBS", S.JOBS)
+    with pytest.raises(SystemExit):
+        S.cli(["--extracted", str(tmp_path), "-j", "1", "--pmos-finger", spec])
+    assert not (tmp_path / "out").exists()
+
+
+def test_finger_option_needs_extracted():
+    with pytest.raises(SystemExit):
+        S.cli(["--pmos-finger", "n1=1.17"])
+
+
+def test_layout_allowance_off_marks_every_mos_line_and_nothing_else():
+    for text in (S.netlist(CASES / "sprit_tdc_delay.cdl", "sprit_tdc_delay", PORTS),
+                 S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS).replace(
+                     "pre_layout=0", "pre_layout=1")):
+        new = S.layout_allowance_off(text)
+        for a, b in zip(text.splitlines(), new.splitlines(), strict=True):
+            if "sg13_lv_" in a:
+                assert b.endswith(" pre_layout=0") and b.count("pre_layout") == 1
+                assert b.split()[:6] == a.split()[:6]
+            else:
+                assert b == a
+
+
+@pytest.mark.parametrize("worse", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_driver_worst_in_both_orders(worse):
+    b = {c: {"rise": 100.0, "fall": 100.0, "cin": 10.0} for c in S.CORNERS}
+    m = {c: {"rise": 101.0, "fall": 102.0 if c == worse else 99.0, "cin": 9.5 if c == worse else 9.2}
+         for c in S.CORNERS}
+    w = S.drv_worst(m, b)
+    assert w["delay_ratio"] == pytest.approx(1.02) and w["delay_ratio_at"] == f"{worse} fall"
+    assert w["cin_ratio"] == pytest.approx(0.95)

@@ -188,37 +188,49 @@ not the skew measure.
 After extraction
 ----------------
 
-The post-layout runs repeat the bench above on the drawn cell, once from its schematic netlist and
-once from the netlist of ``signoff extract signoff/sprit.toml sprit_tdc_delay sprit_clkdrv_8
-sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/extracted --out build/postlayout/signoff``. This is
-the C-only netlist that signoff simulates. Every finger is a device of its own with its drawn
-diffusion, and the wiring is capacitance between nets, with no resistance. sg13g2_buf_8 and the
-sg13g2_inv_1 that drives A are taken the same way, from the kit's netlist in the schematic rows and
-from ``signoff extract`` of the kit's layouts in the extracted rows.
+The post-layout runs repeat the bench above on the drawn cell in three views: from its schematic
+netlist, from the same netlist with pre_layout = 0 on every device, and from the netlist of
+``signoff extract signoff/sprit.toml sprit_tdc_delay sprit_clkdrv_8 sg13g2_buf_8 sg13g2_inv_1 --to
+build/postlayout/extracted --out build/postlayout/signoff``. This is the C-only netlist that signoff
+simulates. Every finger is a device of its own with its drawn diffusion, and the wiring is
+capacitance between nets, with no resistance. sg13g2_buf_8 and the sg13g2_inv_1 that drives A are
+taken the same way, from the kit's netlist in the schematic rows (with pre_layout = 0 in the second
+view) and from ``signoff extract`` of the kit's layouts in the extracted rows. With ``--pmos-finger
+NET=W``, the run also repeats the bench on the extracted netlist with the pMOS fingers that NET
+gates set to W um. Their diffusion areas and perimeters are rescaled as a drawn finger of that width
+would have them, and the wiring is left as extracted.
 
-The first run, **python -m sprit.sizing --extracted build/postlayout/extracted -j 2, 2026-12-20**,
-was made on the cell as first drawn, with 1.17 um pMOS fingers in stage 2 (the drawing of commit
-a920a57). Every locked limit held, but the
-skew rose from +0.37% to +1.38% at typ and from -0.36% to +0.52% at slow. Both corners leaned the
-same way (X rising late), and typ kept only 0.62% of the 2% limit.
+The cell as first drawn, with 1.17 um pMOS fingers in stage 2, is the drawing of commit a920a57. It
+was rebuilt from an export of that commit (``git archive a920a57``) at ``build/postlayout/a920a57``
+with ``python -m sprit.build --out build`` (the command that ``make cells`` runs) and extracted
+there with the command above. The run **python -m sprit.sizing --extracted
+build/postlayout/a920a57/build/postlayout/extracted -j 2 --pmos-finger n1=1.19,1.21 --pmos-finger
+A=1.02, 2026-12-20**, made from the present tree, gives its extracted figures. Its schematic rows
+are the present CDL's and are not used here. Every locked limit held, but the skew rose from +0.37%
+to +1.38% at typ and from -0.36% to +0.52% at slow. Both corners leaned the same way (X rising
+late), and typ kept only 0.62% of the 2% limit.
 
-Side runs on that extracted netlist changed the pMOS fingers of one stage and scaled their
-diffusion areas and perimeters to match. Their script is not kept in the repository, so the rows
-below cannot be rebuilt from it. The second run further down repeats the chosen row with the
-committed command.
+The table below comes from the run on the present drawing, **python -m sprit.sizing --extracted
+build/postlayout/extracted -j 2 --pmos-finger n1=1.17,1.19,1.21 --pmos-finger A=1.02, 2026-12-20**
+(about 30 s with two ngspice processes, with decks, logs and ``summary.txt`` under
+``build/postlayout/``). Each row sets the pMOS fingers of one stage of the extracted cell. The
+1.17 um row approximates the first drawing, because its wiring is the 1.19 um drawing's. The
+rescaled fingers have the same diffusion as the first drawing's extracted fingers, and the wiring
+capacitances of the two netlists differ by 3 aF at most. The row's delays agree with the run on the
+first drawing to within 0.02 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - Change from the first drawing
+   * - Change from the drawn cell
      - Skew, typ / slow
      - Worst delay ratio
      - Input capacitance ratio
-   * - none (stage 2 pMOS finger 1.17 um)
+   * - stage 2 pMOS finger 1.17 um (approximates the first drawing)
      - +1.38 % / +0.52 %
-     - 1.002
+     - 1.003
      - 0.922
-   * - stage 2 pMOS finger 1.19 um
+   * - none (stage 2 pMOS finger 1.19 um)
      - +0.62 % / -0.21 %
      - 1.006
      - 0.922
@@ -227,20 +239,29 @@ committed command.
      - 1.010
      - 0.922
    * - stage 1 pMOS finger 1.02 um
-     - +0.48 % / -0.34 %
-     - 1.009
+     - -0.29 % / -1.07 %
+     - 1.013
      - 0.914
 
 The skew moves by about 0.8% between the corners, so the best a single width can do is to put the
 two corners on either side of zero. Among the stage 2 widths, 1.19 um keeps the larger of the two
-skews smallest, at 0.62%. Narrowing stage 1's pMOS to 1.02 um centres the skew about as well, but it
-slows the fall more and changes the input stage. The drawn cell therefore uses 1.19 um in stage 2,
-and stage 1 stays as sized.
+skews smallest, at 0.62%.
 
-The second run, **python -m sprit.sizing --extracted build/postlayout/extracted -j 2, 2026-12-20**,
-was made after the cell was redrawn and extracted again (decks, logs and ``summary.txt`` under
-``build/postlayout/``). Both its schematic and its extracted rows are for the drawn 1.19 um
-fingers. Every figure in the table below comes from that run.
+The other remedy was to narrow stage 1's pMOS to 1.02 um and leave stage 2 at 1.17 um. The run on
+the first drawing gives that change a skew of +0.48% / -0.34%, a worst delay ratio of 1.009 and an
+input capacitance ratio of 0.914. It centres the skew about as well, but it slows the fall more and
+changes the input stage. The drawn cell therefore uses 1.19 um in stage 2, and stage 1 stays as
+sized. On the drawn cell, where stage 2 is already at 1.19 um, the same change overshoots to -0.29%
+/ -1.07%, as the last row shows.
+
+These rows replace figures from earlier side runs, whose script was not kept. The run on the first
+drawing repeats every one of those figures. Two rows of the table above differ from them because
+they are now taken on the drawn cell. The 1.17 um row's worst delay ratio moved from 1.002 to 1.003,
+although both are 1.0025 to four places. The stage 1 row's skew moved by -0.77% at typ and -0.73% at
+slow, and its worst delay ratio from 1.009 to 1.013.
+
+The same run on the present drawing gives the drawn cell's own rows in the table below. Both its
+schematic and its extracted rows are for the drawn 1.19 um fingers.
 
 .. list-table::
    :header-rows: 1
@@ -292,17 +313,22 @@ fingers. Every figure in the table below comes from that run.
      - 0.921 (8.13 fF / 8.83 fF)
 
 Every locked limit holds on the extracted netlist. The skew is +0.62% at typ and -0.21% at slow,
-which leaves at least 1.38% of the 2% limit at both corners. The extracted figures agree with the
-side run for 1.19 um to within 0.01 ps. The wider pMOS moved the fall ratio from 1.002 to 1.006 at
-typ and from 1.000 to 1.003 at slow, so the stretch rows (both ratios at most 1.0) are missed by
-the fall ratio alone, by 0.6% at typ and 0.3% at slow. The input capacitance is the same as in
-the first run, since stage 1 is unchanged. The schematic rows now lean the other way (-0.42% at
-typ, -1.11% at slow), because the width was set for the extracted netlist, which is what the limit
-applies to.
+which leaves at least 1.38% of the 2% limit at both corners. The run on the first drawing, with its
+fingers rescaled to 1.19 um, agrees with these extracted figures to within 0.02 ps. The wider pMOS
+moved the fall ratio from the first drawing's 1.002 at typ and 1.000 at slow to 1.006 and 1.003, so
+the stretch rows (both ratios at most 1.0) are missed by the fall ratio alone, by 0.6% at typ and
+0.3% at slow. The input capacitance is the same as on the first drawing, since stage 1 is unchanged.
+The schematic rows now lean the other way (-0.42% at typ, -1.11% at slow), because the width was set
+for the extracted netlist, which is what the limit applies to.
 
 Both input capacitances are lower after extraction, because the kit's MOS models add an allowance
 for layout capacitance by default (pre_layout = 1) that the extracted netlist replaces with the
-drawn diffusion and wiring (pre_layout = 0).
+drawn diffusion and wiring (pre_layout = 0). The run's second view measures that allowance. With
+pre_layout = 0 on every device of the schematic, the cell's input capacitance is 6.10 fF at typ and
+5.76 fF at slow (sg13g2_buf_8's is 6.43 fF and 6.07 fF). The allowance thus adds 3.08 fF at typ,
+where the drawn diffusion and wiring add 2.37 fF. That view carries no layout capacitance at all, so
+it serves only to measure the allowance. Its delays (80.40 ps rise and 78.49 ps fall at typ) are not
+figures of the cell.
 
 The locked pass marks (``drv8_rise``, ``drv8_fall``, ``drv8_cin``, ``drv8_skew``) still come from
 signoff's own benches, which are not written yet. The figures here are this note's bench on

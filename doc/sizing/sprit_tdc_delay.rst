@@ -206,16 +206,18 @@ were fitted around V_M. The fit is local; it would not predict the currents at f
 After extraction
 ----------------
 
-The run **python -m sprit.sizing --extracted build/postlayout/extracted -j 2, 2026-12-20** repeats
-the line bench above on the drawn cell, once from its schematic netlist and once from the netlist
-that ``signoff extract`` wrote the same day (decks, logs and ``summary.txt`` under
-``build/postlayout/``). The netlists come from ``signoff extract signoff/sprit.toml sprit_tdc_delay
-sprit_clkdrv_8 sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/extracted --out
-build/postlayout/signoff``. This is the C-only netlist that signoff simulates. Every finger is a
-device of its own with its drawn diffusion, and the wiring is capacitance between nets, with no
-resistance. The schematic rows repeat the figures of the sizing run. The extraction and the run were
-repeated after sprit_clkdrv_8 was redrawn, and the delay element's netlist and figures came out the
-same.
+The run **python -m sprit.sizing --extracted build/postlayout/extracted -j 2 --pmos-finger
+n1=1.17,1.19,1.21 --pmos-finger A=1.02, 2026-12-20** repeats the line bench above on the drawn cell
+in three views: from its schematic netlist, from the same netlist with pre_layout = 0 on every
+device, and from the netlist that ``signoff extract`` wrote the same day (decks, logs and
+``summary.txt`` under ``build/postlayout/``). The ``--pmos-finger`` options concern sprit_clkdrv_8
+alone. The netlists come from ``signoff extract signoff/sprit.toml sprit_tdc_delay sprit_clkdrv_8
+sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/extracted --out build/postlayout/signoff``. This is
+the C-only netlist that signoff simulates. Every finger is a device of its own with its drawn
+diffusion, and the wiring is capacitance between nets, with no resistance. The schematic rows repeat
+the figures of the sizing run. The delay element's netlist extracted from the drawing of commit
+a920a57, before sprit_clkdrv_8 was redrawn, is the same, and so are its figures in the run on that
+drawing ("sprit_clkdrv_8 sizing", section "After extraction").
 
 .. list-table::
    :header-rows: 1
@@ -261,10 +263,11 @@ well inside the 5% limit and the 2% stretch goal. The width stays as sized.
 
 The extracted cell is no slower than the schematic. The kit's MOS models take pre_layout = 1 by
 default, which adds an allowance for the layout's capacitance, and the schematic rows carry it. The
-extracted netlist sets pre_layout = 0 and gives the drawn diffusion and wiring instead. A side run of
-the typ bench with that flag set to 0 in a copy of the deck (its script is not kept in the
-repository) put the schematic cell at 19.41 ps without the allowance. The allowance thus adds
-6.72 ps to the typ LSB and the drawn cell 6.25 ps.
+extracted netlist sets pre_layout = 0 and gives the drawn diffusion and wiring instead. The run's
+second view, the schematic with pre_layout = 0 on every device, puts the cell at an LSB of 19.41 ps
+at typ and 30.90 ps at slow without the allowance. The allowance thus adds 6.72 ps to the typ LSB,
+where the drawn diffusion and wiring add 6.25 ps. At slow both add 10.2 ps. That view carries no
+layout capacitance at all, so it serves only to measure the allowance.
 
 The locked pass marks (``delay_match``, ``tdc_lsb_*``) still come from signoff's own benches, which
 are not written yet. The figures here are this note's bench on signoff's netlist, not those marks,
