@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan had one design review before design work began. Each finding below keeps its number, the
-failing case, its severity, what was done about it and the test or run that covers it now. Where
-the part is not built yet, the last column names the step of the order of work that brings the
-covering test, and the item stands in ``signoff/pending``.
+The plan had one design review before design work began, and a second after the first two cells
+landed. Each finding below keeps its number, the failing case, its severity, what was done about it
+and the test or run that covers it now. Where the part is not built yet, the last column names the
+step of the order of work that brings the covering test, and the item stands in
+``signoff/pending``. The steps are those of the plan: 1 the first cells and the routed block, 2 the
+characteriser, 3 the DCO cells, 4 the sampling flip-flop, 5 the PFD, 6 the line-end load, the other
+drivers and the whole demonstrator, 7 datasheets and the report.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +24,8 @@ covering test, and the item stands in ``signoff/pending``.
      - high
      - 128 offsets spanning the 16 taps at each corner, DCO and reference ring stopped, the tap
        delays of one conversion as the second simulation.
-     - Not built yet. The tdc bench of the whole demonstrator (order of work, step 5), with its run
-       time in the CI log. Pending as ``sprit:spec:tdc_*``.
+     - Not built yet. The tdc bench of the whole demonstrator (step 6), with its run time in the CI
+       log. Pending as ``sprit:spec:tdc_*``.
    * - 2
      - A two-inverter delay element with its tap load gives 54 ps typ and 85 ps slow before
        extraction, no faster than the kit's buffer chain.
@@ -31,7 +34,7 @@ covering test, and the item stands in ``signoff/pending``.
        readout. LSB limits of 45 ps typ and 75 ps slow.
      - Built as one inverting stage (``sprit/pcells/delay_element.py``, ``cells/sprit_tdc_delay.cdl``),
        sized in ``doc/sizing/sprit_tdc_delay.rst``. The delay bench and the ``delay_match`` row come
-       with the characteriser (step 2), the LSB rows with the tdc bench (step 5).
+       with the characteriser (step 2), the LSB rows with the tdc bench (step 6).
    * - 3
      - A DCO stage with input, bias and switch in series cannot reach both the slow corner's
        frequency and a range of 2.
@@ -89,10 +92,17 @@ covering test, and the item stands in ``signoff/pending``.
      - Step control by counts, and each table logs its time points and wall time.
      - Not built yet. The characteriser's run log in CI (step 2).
 
-Second review of the plan
--------------------------
+After the first landing
+-----------------------
 
-These cases were found by reading the plan and the specification. Nothing was simulated for them.
+The cases below changed the plan after the first two cells landed. Findings 11 and 12 were found
+by pre-layout ngspice runs of a seven-stage starved ring with a replica bias, finding 13 by a second
+simulation of the two landed cells from signoff's extracted netlists and a mutation draw, and
+findings 14 to 18 by one fresh reading of the changed plan with pre-layout runs and arithmetic.
+None of these runs is in this repository. An earlier reading of the plan found the case of
+finding 11 by charge-sharing arithmetic alone (eight base-leg gates at about 0.6 V and eight more at
+0 V pull VBN towards 0.3 V, and a step from code 0 to 4 towards 0.12 V), and it is kept under that
+number.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +113,84 @@ These cases were found by reading the plan and the specification. Nothing was si
      - Severity
      - Fix
      - Covered by
-   * - 1
-     - A tune step with the ring running connects switched leg gates held at VSS (VDD) to VBN (VBP).
-       By charge sharing, eight base-leg gates at about 0.6 V and eight more at 0 V pull VBN towards
-       0.3 V, and a step from code 0 to 4 towards 0.12 V, so the ring slows or stalls until the bias
-       recharges. The dco bench starts every code from rest, so it cannot see this.
+   * - 11
+     - A PLL steps the code with the ring running. With no decoupling a step from code 0 to 4 pulls
+       VBN from 0.64 V to 0.28 V by charge sharing, and the next period is 2.04 times the longer
+       settled period at typ (1.85 at slow). The dco bench starts every code from rest and cannot
+       see it.
      - high
-     - Not built yet. The rule is written into the DCO's description in ``doc/cells.rst``: a bench
-       steps the code up and down with the ring running, 0 to 4 and 4 to 0 included, and a row
-       bounds the longest period and the settling time. The bias drive or decoupling is sized to it.
-     - ``release:row:dco_tune_step`` in ``signoff/pending`` until the bench exists (step 3).
+     - A tune bench on the routed block steps the code 0 to 1, 1 to 0, 0 to 4, 4 to 0 and 3 to 4 in
+       one chained transient a corner, and two locked rows bound it (finding 14). The bias drive and
+       the decoupling on VBN and VBP are sized to them.
+     - Not built yet. The tune bench and the bias sizing with the DCO cells (step 3). Pending as
+       ``sprit:spec:dco_tune_wrong_way`` and ``sprit:spec:dco_tune_settle``.
+   * - 12
+     - A replica bias with its reference fixed at one unit follows the code with its own legs, so
+       the stage current barely moves (a range of 1.42 at typ, where the base leg alone gives 2.60).
+     - high
+     - The reference steps with the code, one unit for the base and one for each bit that is on, so
+       VBN stays at one level and the legs alone set the current.
+     - Not built yet. The bias bench with ``bias_step_1`` to ``bias_step_4`` and the dco bench with
+       ``dco_range`` (step 3). Pending as ``sprit:spec:bias_step_*`` and ``sprit:spec:dco_range``.
+   * - 13
+     - Extraction with capacitance only leaves out contact and wire resistance. The first two cells
+       read 1.0 to 1.5% fast, and a dropped drain contact passed every check in a mutation draw.
+     - medium
+     - ``parasitics = "rc"`` for every cell and the demonstrator.
+     - Not done yet. The characteriser (step 2) sets RC extraction and reruns the sizing notes on
+       the RC netlists. The dropped contact is not caught by any bound even then, so it stands in
+       ``signoff/pending`` as ``review:mutation:drain_contact``, with what would catch it.
+   * - 14
+     - The first tune row divided the longest period after a step by the longer settled period. A
+       step from code 0 to 4 that slowed the ring by 17% when it should speed up read 1.17 against
+       a bound of 1.25 and passed.
+     - high
+     - ``dco_tune_wrong_way`` bounds the largest period beyond the old settled period in the wrong
+       direction at 2% of the old period (0.5% as a stretch row), ``dco_tune_settle`` the settling
+       time at 20 ns, and the tune bench prints the lowest VBN and the highest VBP.
+     - Not built yet. The tune bench (step 3). Pending as ``sprit:spec:dco_tune_wrong_way`` and
+       ``sprit:spec:dco_tune_settle``.
+   * - 15
+     - The dead zone was the largest swept offset that failed, with no allowance for a static
+       offset. A PFD with a 14 ps dead zone read 10 ps and passed, and one with no dead zone and a
+       7.6 ps offset read 15 ps and failed.
+     - high
+     - 1 ps steps to +-15 ps, the static offset fitted over 20 to 50 ps and printed as its own
+       figure, each point judged against the offset, and the dead zone measured from the offset.
+     - Not built yet. The pfd bench with the PFD (step 5). Pending as
+       ``sprit:spec:pfd_dead_zone``. The offset has a stretch row only, which gates nothing.
+   * - 16
+     - RC netlists run 1.21 to 1.54 times slower than capacitance-only ones, which takes CI past
+       60 minutes with the tune bench added.
+     - high
+     - A budget table with a tune line, the tune steps chained in one transient a corner, and each
+       landing timing what it adds on 2 cores and cutting run counts, never the design or a limit.
+     - The CI step times in each closing note, from the characteriser (step 2) on, and CI's
+       60-minute limit.
+   * - 17
+     - The sampler bench placed one STOP edge for two taps that change one LSB apart, so a correct
+       flip-flop could fail a sampler row or leave one setup time untested.
+     - medium
+     - Two STOP placements per order, one at each flip-flop's own setup time. That flip-flop must
+       take the new value, and the other is judged only where its D moves outside its own setup
+       and hold window.
+     - Not built yet. The sampler bench with the sampling flip-flop (step 4). Pending as
+       ``sprit:spec:sampler_ab``, ``sprit:spec:sampler_ba`` and ``sprit:spec:sampler_skew``.
+   * - 18
+     - The new locked rows had no bench, and the tune case stood under a project key that signoff
+       does not read, so every landing before the DCO cells would end in SIGNOFF FAIL.
+     - medium
+     - The lock is copied again and the two tune rows are listed under signoff's keys until the
+       tune bench exists.
+     - ``sprit:spec:dco_tune_wrong_way`` and ``sprit:spec:dco_tune_settle`` in ``signoff/pending``,
+       and the verdict SIGNOFF OPEN of ``make check``, which ``.ci/run`` prints.
+
+The mutation draw of finding 13 had one more survivor that is now caught. It changed ``ng=3`` to
+``ng=4`` on sprit_tdc_delay's nMOS in its CDL, and LVS passed, because it compares total width only,
+so the pre-layout sizing would have simulated fingers that were never drawn. ``python -m
+sprit.cdlcheck`` compares every device's total width, finger count and length in each CDL with the
+stage sizes that ``sprit/library.py`` gives the PCell, and ``tests/test_cdlcheck.py`` runs it on
+both cells and on planted cases (one finger more, 10 nm more width or length, a dropped device, a
+garbled line). The draw's other survivors need no row. Source and drain swaps and a dropped tap
+contact give the same circuit, and a rail moved 10 nm off centre forms no notch and keeps every
+rule.
