@@ -70,20 +70,10 @@ A PLL changes the tune code while the ring runs. Connecting a switched leg's gat
 shares charge between the leg gates and the VBN line (VBP likewise), so the bias falls before the
 bias cell restores it, and the ring slows down on a step that should speed it up. The tune bench
 steps the code with the ring running (0 to 1, 1 to 0, 0 to 4, 4 to 0 and 3 to 4, chained in one
-transient a corner) on the routed block, and two locked rows bound the result at both corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Figure
-     - Limit
-   * - dco_tune_wrong_way
-     - largest period after a step beyond the old settled period in the wrong direction, worst step
-     - at most 2% of the old period
-   * - dco_tune_settle
-     - time until every period stays within 1% of the new settled period, worst step
-     - at most 20 ns
+transient a corner) on the routed block. Two locked rows bound the result at both corners:
+``dco_tune_wrong_way`` the largest period after a step beyond the old settled period in the wrong
+direction, and ``dco_tune_settle`` the time until every period stays within 1% of the new settled
+period, each at the worst step. Their limits are in ``signoff/sprit.limits.toml``.
 
 The bias cell's output drive and the decoupling on VBN and VBP are sized to meet both rows. They
 stand as ``sprit:spec:dco_tune_wrong_way`` and ``sprit:spec:dco_tune_settle`` in

@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -7,12 +6,12 @@ from pathlib import Path
 from sprit.library import CELLS
 from sprit.pcells.delay_element import delay_element_stages
 from sprit.pcells.tapered_driver import driver_stages
+from sprit.sizing import SimError, number as spice_number
 
 CELL_DIR = Path("cells")
 LENGTH = 0.13                              # um
 TERMINALS = ("drain", "gate", "source", "bulk")
 PARAMETERS = ("m", "w", "l", "ng")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 Device = namedtuple("Device", "name nets model params")
 Slot = namedtuple("Slot", "stage kind nets model fingers width")     # width of one finger in um
@@ -32,10 +31,10 @@ class CdlError(RuntimeError):
 # READER
 
 def number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise CdlError(f"{where}: garbled number {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    try:
+        return spice_number(text)
+    except SimError:
+        raise CdlError(f"{where}: garbled number {text!r}") from None
 
 
 def statements(path):
