@@ -5,14 +5,13 @@ WORK := $(BUILD)/demo
 
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= 2
-PYTHON ?= $(ROOT)/.venv/bin/python
 
 # The flow looks for its tools under $(FLOW_HOME)/../tools unless told.
 OPENROAD_EXE ?= $(shell command -v openroad)
 YOSYS_EXE ?= $(shell command -v yosys)
 
 SPRIT_LEF ?= $(BUILD)/views/lef/sprit.lef
-SPRIT_LIB ?= $(BUILD)/views/lib/sprit_function.lib
+SPRIT_LIB ?= $(ROOT)/views/lib/sprit_typ_1p20V_25C.lib
 SPRIT_GDS ?= $(BUILD)/gds/sprit_tdc_delay.gds $(BUILD)/gds/sprit_clkdrv_8.gds
 
 SOURCES := $(addprefix $(DEMO_DIR)/,sprit_demo.v config.mk constraint.sdc \
@@ -27,9 +26,6 @@ FLOW = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(DEMO_DIR)/config.mk \
 .PHONY: demo clean
 
 demo: $(WORK)/6_final.odb $(WORK)/6_final.gds
-
-$(SPRIT_LIB): $(SPRIT_LEF) $(ROOT)/sprit/flowlib.py $(ROOT)/sprit/library.py
-	cd $(ROOT) && $(PYTHON) -m sprit.flowlib --lef $(SPRIT_LEF) $@
 
 # Any changed input reruns the whole flow from the netlist.
 $(WORK)/6_final.odb $(WORK)/6_final.gds &: $(SOURCES) $(SPRIT_LEF) $(SPRIT_GDS) $(SPRIT_LIB)

@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 DEMO_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 SPRIT_BUILD ?= $(abspath $(DEMO_DIR)/../build)
 SPRIT_LEF ?= $(SPRIT_BUILD)/views/lef/sprit.lef
-SPRIT_LIB ?= $(SPRIT_BUILD)/views/lib/sprit_function.lib
+SPRIT_LIB ?= $(abspath $(DEMO_DIR)/../views/lib/sprit_typ_1p20V_25C.lib)
 SPRIT_GDS ?= $(SPRIT_BUILD)/gds/sprit_tdc_delay.gds $(SPRIT_BUILD)/gds/sprit_clkdrv_8.gds
 
 # INPUTS

@@ -1,4 +1,4 @@
-# Released cells: PCell, parameters, ports in subcircuit order, function.
+# Released cells: PCell, parameters, ports in subcircuit order, function, largest load in the Liberty tables.
 # Strengths are in multiples of sg13g2_inv_1's nMOS (0.74 um).
 
 CELLS = {
@@ -8,6 +8,7 @@ CELLS = {
         "ports": ["A", "Y", "VDD", "VSS"],
         "inputs": ["A"],
         "outputs": {"Y": "!A"},
+        "max_load_ff": 30,
     },
     "sprit_clkdrv_8": {
         "pcell": "TaperedDriver",
@@ -15,5 +16,6 @@ CELLS = {
         "ports": ["A", "X", "VDD", "VSS"],
         "inputs": ["A"],
         "outputs": {"X": "A"},
+        "max_load_ff": 120,
     },
 }

@@ -10,8 +10,6 @@ from pathlib import Path
 
 import pytest
 
-from sprit import flowlib
-from sprit.library import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "demo" / "sprit_demo.v"
@@ -158,61 +156,3 @@ def test_netlist_masters(tmp_path):
             netlist_masters(garbled)
 
 
-# FLOW LIBERTY
-
-def write_lef(path, names):
-    lines = []
-    for index, name in enumerate(names):
-        lines += [f"MACRO {name}", "  CLASS CORE ;", f"  SIZE {0.48 * (index + 2):.2f} BY 3.78 ;", f"END {name}"]
-    path.write_text("\n".join(lines + ["END LIBRARY"]) + "\n")
-
-
-def test_flowlib_writes_every_cell(tmp_path):
-    lef, lib = tmp_path / "cells.lef", tmp_path / "flow.lib"
-    write_lef(lef, CELLS)
-    assert subprocess.run([sys.executable, "-m", "sprit.flowlib", "--lef", str(lef), str(lib)],
-                          cwd=ROOT).returncode == 0
-    text = lib.read_text()
-    assert text.startswith("/* Function-only Liberty written by `python -m sprit.flowlib`")
-    assert "no sign-off reads it" in text.splitlines()[0]
-    assert "nom_voltage : 1.2;" in text and "nom_temperature : 25;" in text
-
-    openroad = shutil.which("openroad")
-    assert openroad, "openroad is not on PATH"
-    script = tmp_path / "report.tcl"
-    script.write_text(f"read_liberty {lib}\n"
-                      + "".join(f"report_lib_cell sprit_function/{name}\n" for name in CELLS))
-    report = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
-    assert report.returncode == 0 and "Error" not in report.stdout, report.stdout + report.stderr
-
-    sizes = flowlib.lef_sizes(lef)
-    for name, cell in CELLS.items():
-        width, height = sizes[name]
-        assert f"cell ({name})" in text
-        assert f"area : {width * height:.4f};" in text
-        assert f"Cell {name}" in report.stdout
-        for pin, function in cell["outputs"].items():
-            assert f'function : "{function}";' in text
-            assert f" {pin} output function={function.replace(' ', '')}" in report.stdout
-
-
-def test_flowlib_rejects_bad_functions():
-    for function, inputs in (("A &", ["A"]), ("B", ["A"]), ("!(A", ["A"]), ("A B", ["A", "B"]),
-                             ("A # B", ["A", "B"]), ("", ["A"]), ("()", ["A"])):
-        with pytest.raises(flowlib.FunctionError):
-            flowlib.parse_function(function, inputs)
-
-    broken = {"bad": {"ports": ["A", "Y"], "inputs": ["A"], "outputs": {"Y": "!Z"}}}
-    with pytest.raises(flowlib.FunctionError):
-        flowlib.liberty(broken, {"bad": (0.96, 3.78)})
-    with pytest.raises(KeyError):
-        flowlib.liberty(CELLS, {})
-
-
-def test_flowlib_timing_sense():
-    cases = {("!A", "A"): "negative_unate", ("A", "A"): "positive_unate",
-             ("A ^ B", "A"): "non_unate", ("A & B'", "B"): "negative_unate", ("A | 1", "A"): None}
-    for (function, pin), sense in cases.items():
-        tree = flowlib.parse_function(function, ["A", "B"])
-        assert flowlib.timing_sense(tree, ["A", "B"], pin) == sense, function
