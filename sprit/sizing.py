@@ -8,22 +8,23 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
+from sprit.characterise import liberty, spice
+from sprit.characterise.spice import (MOS, SimError, cross, delay, kit_paths, mismatch_pct, netlist, number,
+                                      slew, worst)
 from sprit.layout.template import MAX_NMOS_FINGER, MAX_PMOS_FINGER
 from sprit.library import CELLS
+from sprit.pcells.delay_element import delay_element_stages
 from sprit.pcells.inverter import FINGER_GRID, UNIT_NMOS, UNIT_PMOS
+from sprit.pcells.tapered_driver import driver_stages
 
-KIT = "ihp-sg13g2"
 OUT = Path("build/sizing")
 POST = Path("build/postlayout")
-CORNERS = {  # name: (model section, vdd, temperature)
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
-}
+CORNERS = {c.name: (c.mos, c.vdd, c.temp) for c in spice.locked_corners().values()}  # model section, vdd, temp
 L = 0.13
 INV1 = (1, UNIT_NMOS, 1, UNIT_PMOS)    # sg13g2_inv_1
 BUF8_IN = (3, 0.74, 3, 1.12)           # sg13g2_buf_8 first stage, 5.58 um of gate
@@ -37,83 +38,7 @@ JOBS = 3                               # ngspice processes at once
 SCALES = ("time", "v-sweep")           # written by wrdata on its own
 
 
-class SimError(RuntimeError):
-    """A simulation failed or a measurement is missing."""
-
-
-# MEASUREMENT
-
-def cross(t, v, level, rising, start, stop):
-    """Time of the first crossing of level in direction rising inside [start, stop]; raises if none."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    d = v - level
-    i = np.nonzero((d[:-1] < 0) & (d[1:] >= 0) if rising else (d[:-1] > 0) & (d[1:] <= 0))[0]
-    tc = t[i] + (t[i + 1] - t[i]) * d[i] / (d[i] - d[i + 1])
-    tc = tc[(tc >= start) & (tc <= stop)]
-    if not len(tc):
-        raise SimError(f"no {'rising' if rising else 'falling'} crossing of {level:g} in [{start:g}, {stop:g}]")
-    return float(tc[0])
-
-
-def delay(t, vin, vout, vdd, in_rising, out_rising, start, stop):
-    """50% to 50% delay of one edge, both crossings inside [start, stop]."""
-    t0 = cross(t, vin, vdd / 2, in_rising, start, stop)
-    return cross(t, vout, vdd / 2, out_rising, start, stop) - t0
-
-
-def slew(t, v, vdd, rising, start, stop):
-    """10% to 90% transition time of one edge inside [start, stop]."""
-    a = cross(t, v, 0.1 * vdd, rising, start, stop)
-    b = cross(t, v, 0.9 * vdd, rising, start, stop)
-    return abs(b - a)
-
-
-def worst(values, larger_is_worse=True):
-    """(key, value) of the worst entry of a dict; the least when larger_is_worse is False."""
-    if not values:
-        raise SimError("nothing to pick from: no candidate met the conditions")
-    pick = max if larger_is_worse else min
-    key = pick(values, key=lambda k: values[k])
-    return key, values[key]
-
-
-def mismatch_pct(rise, fall):
-    return 100 * abs(rise - fall) / ((rise + fall) / 2)
-
-
-def read_table(path, names):
-    """Columns of an ngspice wrdata file (single scale, vector names) as arrays; raises if garbled."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimError(f"{path}: no ngspice output")
-    lines = path.read_text().split("\n")
-    head = lines[0].split()
-    missing = [n for n in names if n not in head]
-    if missing:
-        raise SimError(f"{path}: vectors {missing} missing from header {head}")
-    try:
-        rows = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as e:
-        raise SimError(f"{path}: garbled row ({e})") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(head) or not np.isfinite(rows).all():
-        raise SimError(f"{path}: garbled or short table")
-    return {n: rows[:, head.index(n)] for n in head}
-
-
 # NETLISTS
-
-def kit_paths(root, kit=KIT):
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    base = Path(root) / kit
-    p = {"models": base / "libs.tech/ngspice/models/cornerMOSlv.lib",
-         "spiceinit": base / "libs.tech/ngspice/.spiceinit",
-         "cells": base / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}
-    for k, f in p.items():
-        if not f.is_file():
-            raise SimError(f"kit {kit}: {k} file {f} not found")
-    return p
-
 
 def check_stage(s):
     nf, nw, pf, pw = s
@@ -150,56 +75,6 @@ def inst(tag, cell, a, y):
     return f"X{tag} {y} {a} vdd 0 {cell}\n" if cell.startswith("sg13g2_") else f"X{tag} {a} {y} vdd 0 {cell}\n"
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-
-
-def number(text):
-    """A SPICE number with an optional scale suffix; raises if garbled."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
-    if not m:
-        raise SimError(f"garbled number {text!r}")
-    return float(m[1]) * SCALE.get(m[2], 1.0)
-
-
-def netlist(path, cell, ports):
-    """CELL's subcircuit from a flat netlist (signoff extract's CELL.spice or a CDL) as deck text;
-    raises if the file is absent or the subcircuit garbled."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimError(f"{path}: no netlist")
-    lines = [ln.split() for ln in re.sub(r"\n\+", " ", path.read_text()).splitlines()
-             if ln.strip() and not ln.lstrip().startswith("*")]
-    heads = [i for i, ln in enumerate(lines) if ln[0].lower() == ".subckt" and ln[1:2] == [cell]]
-    if len(heads) != 1:
-        raise SimError(f"{path}: {len(heads)} subcircuits named {cell}")
-    if lines[heads[0]][2:] != ports:
-        raise SimError(f"{path}: {cell} has ports {lines[heads[0]][2:]}, not {ports}")
-    body, mos = [], set()
-    for ln in lines[heads[0] + 1:]:
-        kind = ln[0][0].upper()
-        if ln[0].lower().startswith(".ends"):
-            break
-        if kind in "MX" and len(ln) >= 6 and ln[5] in MOS:
-            p = dict(x.split("=", 1) for x in ln[6:] if "=" in x)
-            if len(p) != len(ln) - 6 or not {"w", "l"} <= set(p):
-                raise SimError(f"{path}: garbled device {' '.join(ln)}")
-            for v in p.values():
-                number(v)
-            mos.add(ln[5])
-            body.append(("X" if kind == "M" else "") + " ".join(ln))
-        elif kind in "CR" and len(ln) == 4:
-            number(ln[3])
-            body.append(" ".join(ln))
-        else:
-            raise SimError(f"{path}: unexpected line {' '.join(ln)}")
-    else:
-        raise SimError(f"{path}: {cell} has no .ends")
-    if mos != set(MOS):
-        raise SimError(f"{path}: {cell} lacks {set(MOS) - mos}")
-    return f".subckt {cell} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends\n"
-
-
 def pwl(t1, t2, vdd):
     r = SLEW / 0.8
     return f"PWL(0 0 {t1:g} 0 {t1 + r:g} {vdd} {t2:g} {vdd} {t2 + r:g} 0)"
@@ -209,7 +84,7 @@ def deck(corner, body, analysis, vectors, cells=False):
     lib, vdd, temp = CORNERS[corner]
     k = kit_paths(os.environ.get("PDK_ROOT", ""))
     inc = f".include {k['cells']}\n" if cells else ""
-    return (f"* sprit.sizing {corner}\n.lib {k['models']} {lib}\n{inc}.temp {temp}\n"
+    return (f"* sprit.sizing {corner}\n.lib {k['mos']} {lib}\n{inc}.temp {temp}\n"
             f"VDD vdd 0 {vdd}\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"{analysis}\nwrdata out.txt {' '.join(v for v in vectors if v not in SCALES)}\n.endc\n.end\n"), vectors
 
@@ -221,28 +96,15 @@ def tran(stop):
 # RUNNING
 
 def run(name, text, vectors):
-    """Run one deck in its own folder with one ngspice process; return its columns."""
-    d = OUT / "runs" / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    (d / "deck.cir").write_text(text)
-    shutil.copy(kit_paths(os.environ.get("PDK_ROOT", ""))["spiceinit"], d / ".spiceinit")
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
-    (d / "ngspice.log").write_text(r.stdout + r.stderr)
-    bad = [ln for ln in (r.stdout + r.stderr).splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()]
-    if r.returncode or bad:
-        raise SimError(f"{d}: ngspice exit {r.returncode}: {bad[:3]}")
-    return read_table(d / "out.txt", vectors)
+    """Run one deck in its own folder under OUT; return its columns."""
+    folder = OUT / "runs" / name
+    spice.run(folder, text)
+    return spice.read_table(folder / "out.txt", vectors)
 
 
 def run_all(jobs):
     """jobs: {name: (deck text, vectors)} run JOBS at a time; any failure raises."""
-    with ThreadPoolExecutor(JOBS) as ex:
-        futs = {n: ex.submit(run, n, txt, vec) for n, (txt, vec) in jobs.items()}
-        return {n: f.result() for n, f in futs.items()}
+    return spice.run_all({n: partial(run, n, text, vectors) for n, (text, vectors) in jobs.items()}, JOBS)
 
 
 # BENCHES, EACH GIVING (DECK, VECTORS)
@@ -308,9 +170,10 @@ def line_measure(r, j, vdd):
 
 
 def vtc_bench(corner, stages):
+    """One unloaded cell per stage or netlist's subcircuit (text), the input swept."""
     vdd = CORNERS[corner][1]
-    b = "VA a 0 0\n" + "".join(subckt(f"sprit_tdc_delay_{j}", [s]) + inst(j, f"sprit_tdc_delay_{j}", "a", f"y{j}")
-                                for j, s in enumerate(stages))
+    b = "VA a 0 0\n" + "".join(subckt(f"sprit_tdc_delay_{j}", s if isinstance(s, str) else [s])
+                                + inst(j, f"sprit_tdc_delay_{j}", "a", f"y{j}") for j, s in enumerate(stages))
     return deck(corner, b, f"dc VA 0 {vdd} 0.0005", ["v-sweep"] + [f"v(y{j})" for j in range(len(stages))])
 
 
@@ -354,6 +217,20 @@ def le_fit(r, vdd, unit):
 
 def le_delays(le, h):
     return {"rise": le["rise"][0] * h + le["rise"][1], "fall": le["fall"][0] * h + le["fall"][1]}
+
+
+def unit_inverter(fit, vdd):
+    """(hand pMOS finger, unit inverter of the logical-effort fit) from the typical corner's device fit."""
+    pw = snap(INV1[1] * centred_ratio(fit, vdd))
+    return pw, (2, INV1[1], 2, pw)   # two fingers: drain area per um close to the cells' 3 and 8 fingers
+
+
+def driver_hand(le, g1, g2, load=DRV_LOAD):
+    """Two-stage driver from A into load by d = gh + p; g1, g2: gate width of each stage in um."""
+    h1, h2 = g2 / g1, load / (le["c_um"] * g2)
+    d1, d2 = le_delays(le, h1), le_delays(le, h2)
+    return {"rise": d1["fall"] + d2["rise"], "fall": d1["rise"] + d2["fall"], "h1": h1, "h2": h2,
+            "H": load / (le["c_um"] * g1)}
 
 
 def drv_bench(corner, cells, kit=""):
@@ -424,8 +301,7 @@ def main():
     fit = {c: fit_devices(r[f"fit_{c}"], vdd[c]) for c in C}
     buf8 = {c: drv_measure(r[f"buf8_{c}"], "b", vdd[c]) for c in C}
     ratio = {c: centred_ratio(fit[c], vdd[c]) for c in C}
-    pw_hand = snap(INV1[1] * ratio[typ])
-    unit = (2, INV1[1], 2, pw_hand)   # two fingers: drain area per um close to the cells' 3 and 8 fingers
+    pw_hand, unit = unit_inverter(fit[typ], vdd[typ])
 
     # 2: logical effort of the unit inverter, tdc_delay pMOS sweep, clkdrv_8 grid
     ws = [w for w in (snap(pw_hand + GRID * i) for i in range(-12, 7, 2)) if w <= PMAX]
@@ -472,15 +348,11 @@ def main():
     best = worst(ok, larger_is_worse=False)[0]
     st = grid[best]
     g1, g2 = gate_um(st[0]), gate_um(st[1])
-
-    def hand(c, g1, g2):
-        d1, d2 = le_delays(le[c], g2 / g1), le_delays(le[c], DRV_LOAD / (le[c]["c_um"] * g2))
-        return {"rise": d1["fall"] + d2["rise"], "fall": d1["rise"] + d2["fall"], "h1": g2 / g1,
-                "h2": DRV_LOAD / (le[c]["c_um"] * g2), "H": DRV_LOAD / (le[c]["c_um"] * g1)}
     b8 = (gate_um(BUF8_IN), 8 * (0.74 + 1.12))
     res["clkdrv"] = {
         "stages": st, "le": le, "unit": unit, "buf8": buf8, "sim": {c: drv[c][best] for c in C},
-        "hand": {c: hand(c, g1, g2) for c in C}, "hand_buf8": {c: hand(c, *b8) for c in C},
+        "hand": {c: driver_hand(le[c], g1, g2) for c in C},
+        "hand_buf8": {c: driver_hand(le[c], *b8) for c in C},
         "cin_ratio_hand": g1 / gate_um(BUF8_IN),
         "ratios": {c: {"rise": drv[c][best]["rise"] / buf8[c]["rise"], "fall": drv[c][best]["fall"] / buf8[c]["fall"],
                        "rise_from_inv1": drv[c][best]["rise_from_inv1"] / buf8[c]["rise_from_inv1"],
@@ -691,6 +563,270 @@ def post_summary(res):
     return "\n".join(out) + "\n"
 
 
+# SECOND CALCULATIONS
+
+SECOND = Path("build/second")
+EXTRACTED = Path("build/extracted/sprit_tdc_delay.spice")
+DELAY_DECK = Path("benches/delay.sp")
+LIBERTY = "views/lib/sprit_{}.lib"
+SIGNOFF_CONFIG = "signoff/sprit.toml"
+VM_TOL = 3.0     # %; the square-law fit is local to V_M, and a factor of 2 in Wp/Wn moves V_M by 5% to 7%
+DRV_TOL = 10.0   # %; the chain fit has its own edges and parasitics, and a factor of 2 in any term moves d 15% or more
+LIB_TOL = 10.0   # %; the Liberty's straight ramp and single pin capacitance stand in for a real edge and gate
+INPUT_EDGE = {"rise": "input_fall_ps", "fall": "input_rise_ps"}   # the cell inverts
+SECOND_JOBS = 2
+
+
+def deck_params(text, names):
+    """{name: value} of plain-number .param entries in a deck's text; raises if one is missing, given twice or
+    not a number."""
+    found = {}
+    for ln in text.splitlines():
+        code = ln.split("$")[0].strip()
+        if not code.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", code[6:]):
+            if name not in names:
+                continue
+            if name in found:
+                raise SimError(f".param {name} is given twice")
+            try:
+                found[name] = number(value)
+            except SimError:
+                raise SimError(f".param {name}={value} is not a plain number") from None
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimError(f"no .param {', '.join(missing)}")
+    return found
+
+
+def run_figures(path, names):
+    """{name: value} of the figures a signoff run printed as "name = number" in its run.log; raises if the log is
+    absent or a figure is missing, printed twice or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path}: no run.log")
+    found = {}
+    for ln in path.read_text().splitlines():
+        m = re.fullmatch(r"\s*(\w+)\s*=(.*)", ln)
+        if not m or m[1] not in names:
+            continue
+        if m[1] in found:
+            raise SimError(f"{path}: {m[1]} printed twice")
+        if not re.fullmatch(r"\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*", m[2]):
+            raise SimError(f"{path}: garbled figure {ln.strip()!r}")
+        found[m[1]] = float(m[2])
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimError(f"{path}: no figure {', '.join(missing)}")
+    return found
+
+
+def signoff_figures(folder, benches, jobs):
+    """Run signoff sim on the benches into folder; {bench: {corner: figures}} from the run.logs, and the command.
+    benches: {bench: [figure names]}."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", SIGNOFF_CONFIG, *benches, "--out", str(folder), "-j", str(jobs)]
+    try:
+        r = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimError("signoff is not on the PATH") from None
+    (folder.parent / "signoff.log").write_text(r.stdout + r.stderr)
+    if r.returncode:
+        tail = (r.stdout + r.stderr).strip().splitlines()[-3:]
+        raise SimError(f"{' '.join(command)}: exit {r.returncode}: {tail}")
+    return {"command": command, **{b: {c: run_figures(folder / "spec" / b / c / "run.log", names) for c in CORNERS}
+                                   for b, names in benches.items()}}
+
+
+def released_stages(cell):
+    """Stages of a released cell as (nMOS fingers, width, pMOS fingers, width), input first."""
+    p = CELLS[cell]["params"]
+    if cell == "sprit_clkdrv_8":
+        stages = driver_stages(p["stages"], p["strength"], p["taper"], p["fingers"], p["pn_ratio"])
+    else:
+        stages = delay_element_stages(p["strength"], p["pn_ratio"], p["fingers"])
+    return [check_stage((f, nw, f, pw)) for f, nw, pw in stages]
+
+
+def liberty_units(lib, path):
+    """Raises unless the library is in ns and pF with 50% delays and 10%-90% slews."""
+    want = {"time_unit": "1ns", "capacitive_load_unit": "1 pf"}
+    want.update({f"{kind}_threshold_pct_{e}": "50" for kind in ("input", "output") for e in ("rise", "fall")})
+    want.update({f"slew_{end}_threshold_pct_{e}": pct for end, pct in (("lower", "10"), ("upper", "90"))
+                 for e in ("rise", "fall")})
+    for key, value in want.items():
+        got = lib[key]
+        text = " ".join(map(str, got)) if isinstance(got, list) else str(got).strip('"').lower()
+        try:
+            same = float(text) == float(value)
+        except ValueError:
+            same = text == value
+        if not same:
+            raise SimError(f"{path}: {key} is {got}, not {value}")
+
+
+def liberty_table(lib, path, cell, pin, related, kind):
+    """(slews in s, loads in F, values in s) of one delay table."""
+    try:
+        timings = [t for t in lib.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
+                   if t["related_pin"] == related]
+        if len(timings) != 1:
+            raise SimError(f"{path}: {cell}/{pin}: {len(timings)} timing groups related to {related}")
+        group = timings[0].get_group(kind)
+        x, y, v = (np.asarray(group.get_array(a), float) for a in ("index_1", "index_2", "values"))
+    except (AssertionError, IndexError, KeyError, TypeError, ValueError) as e:
+        raise SimError(f"{path}: {cell}/{pin} {kind}: no readable table ({e})") from None
+    x, y = x.ravel(), y.ravel()
+    if v.shape != (len(x), len(y)) or not (np.diff(x) > 0).all() or not (np.diff(y) > 0).all():
+        raise SimError(f"{path}: {cell}/{pin} {kind}: garbled table")
+    return x * liberty.NS, y * liberty.PF, v * liberty.NS
+
+
+def pin_capacitance(lib, path, cell, pin):
+    try:
+        value = lib.get_group("cell", cell).get_group("pin", pin)["capacitance"]
+    except (AssertionError, KeyError, TypeError) as e:
+        raise SimError(f"{path}: {cell}/{pin}: no capacitance ({e})") from None
+    if not isinstance(value, (int, float)) or not value > 0:
+        raise SimError(f"{path}: {cell}/{pin}: capacitance {value!r}")
+    return float(value) * liberty.PF
+
+
+def bilinear(xs, ys, values, x, y):
+    """values[i][j] at xs[i], ys[j], interpolated at (x, y); raises outside the table."""
+    xs, ys, values = np.asarray(xs, float), np.asarray(ys, float), np.asarray(values, float)
+    if not xs[0] <= x <= xs[-1] or not ys[0] <= y <= ys[-1]:
+        raise SimError(f"({x:g}, {y:g}) lies outside the table ({xs[0]:g} .. {xs[-1]:g}, {ys[0]:g} .. {ys[-1]:g})")
+    i = min(int(np.searchsorted(xs, x, "right")) - 1, len(xs) - 2)
+    j = min(int(np.searchsorted(ys, y, "right")) - 1, len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    w = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float((1 - u) * (1 - w) * values[i, j] + u * (1 - w) * values[i + 1, j]
+                 + (1 - u) * w * values[i, j + 1] + u * w * values[i + 1, j + 1])
+
+
+def compare(check, corner, figure, first, against, tolerance):
+    """One comparison of first against a second figure; the difference is in % of the second, the margin in %
+    points."""
+    diff = 100 * (first - against) / against
+    return {"check": check, "corner": corner, "figure": figure, "first": first, "second": against,
+            "diff_pct": diff, "tol_pct": tolerance, "margin_pct": tolerance - abs(diff), "ok": abs(diff) <= tolerance}
+
+
+def least_margin(rows):
+    return worst({i: r["margin_pct"] for i, r in enumerate(rows)}, larger_is_worse=False)
+
+
+def stamps(paths):
+    return {str(p): p.stat().st_mtime_ns if p.is_file() else None for p in paths}
+
+
+def second(command):
+    """Hand V_M against the extracted cell's DC curve, d = gh + p against the drv8 bench, and the Liberty tables
+    against the delay bench, at every corner."""
+    t0 = time.time()
+    kit_paths(os.environ.get("PDK_ROOT", ""))
+    C, typ = list(CORNERS), "typ_1p20V_25C"
+    vdd = {c: CORNERS[c][1] for c in C}
+    libs = {c: Path(LIBERTY.format(c)) for c in C}
+    before = stamps(libs.values())
+    if not DELAY_DECK.is_file():
+        raise SimError(f"{DELAY_DECK}: no bench")
+    tap = deck_params(DELAY_DECK.read_text(), ("cdpin", "cwire"))
+    ext = netlist(EXTRACTED, "sprit_tdc_delay", CELLS["sprit_tdc_delay"]["ports"])
+    (tdc,), (st1, st2) = released_stages("sprit_tdc_delay"), released_stages("sprit_clkdrv_8")
+    OUT.mkdir(parents=True, exist_ok=True)
+
+    # device fits, DC curves, logical effort
+    r = run_all({**{f"fit_{c}": fit_bench(c) for c in C}, **{f"vtc_{c}": vtc_bench(c, [ext]) for c in C}})
+    fit = {c: fit_devices(r[f"fit_{c}"], vdd[c]) for c in C}
+    unit = unit_inverter(fit[typ], vdd[typ])[1]
+    r.update(run_all({f"le_{c}": le_bench(c, unit) for c in C}))
+    le = {c: le_fit(r[f"le_{c}"], vdd[c], unit) for c in C}
+
+    # signoff benches
+    bench = signoff_figures(OUT / "signoff", {"delay": ["rise_ps", "fall_ps", "input_rise_ps", "input_fall_ps"],
+                                              "drv8": ["rise_ps", "fall_ps"]}, JOBS)
+
+    # comparisons
+    rows = []
+    detail = {"tap": tap, "unit": unit, "tdc": tdc, "clkdrv": (st1, st2), "fit": fit, "le": le,
+              "signoff": " ".join(bench.pop("command")), "load": {}, "pin": {}, "edges": {c: {} for c in C}}
+    wn, wp = tdc[0] * tdc[1], tdc[2] * tdc[3]
+    for c in C:
+        vm = vtc_vm(r[f"vtc_{c}"], 0)
+        rows.append(compare("vm", c, "V_M", vm_hand(fit[c], wn, wp, vdd[c]), vm, VM_TOL))
+
+    g1, g2 = gate_um(st1), gate_um(st2)
+    detail["drv_hand"] = {c: driver_hand(le[c], g1, g2) for c in C}
+    for c in C:
+        for e in ("rise", "fall"):
+            rows.append(compare("drv", c, e, detail["drv_hand"][c][e], bench["drv8"][c][f"{e}_ps"] * 1e-12, DRV_TOL))
+
+    for c in C:
+        lib = liberty.read(libs[c])
+        liberty_units(lib, libs[c])
+        pin = detail["pin"][c] = pin_capacitance(lib, libs[c], "sprit_tdc_delay", "A")
+        load = detail["load"][c] = pin + tap["cdpin"] + tap["cwire"]
+        for e in ("rise", "fall"):
+            table = liberty_table(lib, libs[c], "sprit_tdc_delay", "Y", "A", f"cell_{e}")
+            edge = detail["edges"][c][e] = bench["delay"][c][INPUT_EDGE[e]] * 1e-12
+            rows.append(compare("lib", c, e, bilinear(*table, edge, load), bench["delay"][c][f"{e}_ps"] * 1e-12,
+                                LIB_TOL))
+
+    if stamps(libs.values()) != before:
+        raise SimError(f"{', '.join(map(str, libs.values()))} changed during the run; run again")
+    res = {"date": datetime.date.today().isoformat(), "run": command, "rows": rows, "detail": detail}
+    write_results(res, t0, second_summary)
+    failed = [r for r in rows if not r["ok"]]
+    if failed:
+        raise SimError(f"{len(failed)} comparisons outside their tolerance: "
+                       + ", ".join(f"{r['check']} {r['corner']} {r['figure']}" for r in failed))
+
+
+CHECKS = {
+    "vm": ("first the hand V_M of sprit_tdc_delay (saturation-current balance), second the DC transfer curve of"
+           f" {EXTRACTED}"),
+    "drv": "first the A to X delay of sprit_clkdrv_8 by d = gh + p, second signoff's drv8 bench",
+    "lib": "first sprit_tdc_delay's Liberty tables at the bench's input edge and load, second signoff's delay bench",
+}
+
+
+def second_summary(res):
+    d = res["detail"]
+    ps = lambda x: f"{x * 1e12:.2f}"  # noqa: E731
+    out = [f"{res['run']}, {res['date']}, {res['seconds']} s; {d['signoff']}"]
+    out.append(f"sprit_tdc_delay {d['tdc']}, sprit_clkdrv_8 {list(d['clkdrv'])}, unit inverter {d['unit']}")
+    for c in CORNERS:
+        f, le, h = d["fit"][c], d["le"][c], d["drv_hand"][c]
+        out.append(f"{c}: nMOS beta {f['n']['beta'] * 1e6:.0f} uA/V^2/um V_T {f['n']['vt']:.3f} V;"
+                   f" pMOS beta {f['p']['beta'] * 1e6:.0f} uA/V^2/um |V_T| {f['p']['vt']:.3f} V;"
+                   f" tau {ps(le['tau'])} ps, p {le['p']:.2f}, c_in {le['c_um'] * 1e15:.3f} fF/um;"
+                   f" H {h['H']:.2f} h1 {h['h1']:.2f} h2 {h['h2']:.2f}")
+        out.append(f"  delay bench: load {d['load'][c] * 1e15:.3f} fF (pin A {d['pin'][c] * 1e15:.3f} fF + cdpin"
+                   f" {d['tap']['cdpin'] * 1e15:g} fF + cwire {d['tap']['cwire'] * 1e15:g} fF), input fall"
+                   f" {ps(d['edges'][c]['rise'])} ps for Y rising, input rise {ps(d['edges'][c]['fall'])} ps"
+                   " for Y falling")
+    out.append("")
+    out.append(f"{'check':5} {'corner':16} {'figure':6} {'first':>10} {'second':>10} {'diff %':>7} {'tol %':>6}"
+               f" {'margin':>6}  result")
+    for r in res["rows"]:
+        value = (lambda x: f"{x:.4f} V") if r["check"] == "vm" else (lambda x: f"{ps(x)} ps")
+        out.append(f"{r['check']:5} {r['corner']:16} {r['figure']:6} {value(r['first']):>10} {value(r['second']):>10}"
+                   f" {r['diff_pct']:+7.2f} {r['tol_pct']:6.1f} {r['margin_pct']:6.2f}  {'ok' if r['ok'] else 'FAIL'}")
+    out.append("")
+    out += [f"{check}: {text}" for check, text in CHECKS.items()]
+    out.append("diff % is (first - second) / second; margin is tol % - |diff %|, in % points")
+    i, margin = least_margin(res["rows"])
+    r = res["rows"][i]
+    out.append(f"least margin: {r['check']} {r['corner']} {r['figure']}, {margin:.2f} % points")
+    return "\n".join(out) + "\n"
+
+
 def cli(argv=None):
     global OUT, JOBS
     argv = sys.argv[1:] if argv is None else argv
@@ -701,20 +837,30 @@ def cli(argv=None):
     ap.add_argument("--pmos-finger", action="append", default=[], metavar="NET=W[,W..]",
                     help="with --extracted: rerun the drv8 bench on the extracted sprit_clkdrv_8 with the pMOS fingers"
                     " that NET gates at each width W (um); may be repeated")
-    ap.add_argument("-j", type=int, default=JOBS, help=f"ngspice processes at once (default {JOBS})")
+    ap.add_argument("--second", action="store_true",
+                    help="compare hand V_M, the driver's d = gh + p and the Liberty tables with signoff's benches and"
+                    f" a DC run of {EXTRACTED} at both corners; writes under {SECOND}/ and exits non-zero when any"
+                    " comparison is outside its tolerance")
+    ap.add_argument("-j", type=int, default=None,
+                    help=f"ngspice processes at once (default {JOBS}, with --second at most {SECOND_JOBS})")
     args = ap.parse_args(argv)
-    if args.j < 1:
+    if args.j is not None and args.j < 1:
         ap.error("-j must be at least 1")
     if args.pmos_finger and not args.extracted:
         ap.error("--pmos-finger needs --extracted")
+    if args.second and args.extracted:
+        ap.error("--second and --extracted are separate runs")
     try:
         variants = [v for spec in args.pmos_finger for v in finger_variants(spec)]
     except SimError as e:
         ap.error(str(e))
     if len(set(variants)) != len(variants):
         ap.error("--pmos-finger: a width is given twice for one net")
-    JOBS = args.j
-    if args.extracted:
+    JOBS = args.j or JOBS
+    if args.second:
+        OUT, JOBS = SECOND, min(JOBS, SECOND_JOBS)
+        second(" ".join(["python -m sprit.sizing"] + [shlex.quote(a) for a in argv]))
+    elif args.extracted:
         OUT = POST
         postlayout(args.extracted, " ".join(["python -m sprit.sizing"] + [shlex.quote(a) for a in argv]), variants)
     else:

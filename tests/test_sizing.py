@@ -1,69 +1,12 @@
-import os
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sprit import sizing as S
 
 CASES = Path(__file__).parent / "cases" / "sizing"
-T50 = 100.25e-12
-
-
-def ramp(t50, rising=True):
-    """0 to 1.2 V over 10 ps, crossing 0.6 V at t50, sampled every 1 ps."""
-    t = np.arange(0, 300e-12, 1e-12)
-    v = np.clip((t - t50) / 10e-12 + 0.5, 0, 1) * 1.2
-    return t, v if rising else 1.2 - v
-
-
-def test_crossing_just_inside_the_window_is_found():
-    t, v = ramp(T50)
-    assert S.cross(t, v, 0.6, True, 0, T50 + 0.05e-12) == pytest.approx(T50, abs=1e-16)
-    assert S.cross(t, v, 0.6, True, T50 - 0.05e-12, 300e-12) == pytest.approx(T50, abs=1e-16)
-
-
-@pytest.mark.parametrize("window", [(0, T50 - 0.05e-12), (T50 + 0.05e-12, 300e-12)])
-def test_crossing_just_outside_the_window_is_absent(window):
-    t, v = ramp(T50)
-    with pytest.raises(S.SimError, match="no rising crossing"):
-        S.cross(t, v, 0.6, True, *window)
-
-
-def test_crossing_in_the_wrong_direction_is_absent():
-    t, v = ramp(T50)
-    with pytest.raises(S.SimError):
-        S.cross(t, v, 0.6, False, 0, 300e-12)
-
-
-def test_delay_needs_the_output_inside_the_window():
-    t, a = ramp(50e-12)
-    y = ramp(150e-12, rising=False)[1]
-    assert S.delay(t, a, y, 1.2, True, False, 0, 151e-12) == pytest.approx(100e-12)
-    with pytest.raises(S.SimError):
-        S.delay(t, a, y, 1.2, True, False, 0, 149e-12)
-
-
-def test_slew_is_10_to_90_percent():
-    t, v = ramp(T50)
-    assert S.slew(t, v, 1.2, True, 0, 300e-12) == pytest.approx(8e-12)
-
-
-@pytest.mark.parametrize("values", [{"typ": 1.02, "slow": 1.04}, {"slow": 1.04, "typ": 1.02}])
-def test_worst_and_least_in_both_orders(values):
-    assert S.worst(values) == ("slow", 1.04)
-    assert S.worst(values, larger_is_worse=False) == ("typ", 1.02)
-
-
-def test_nothing_to_pick_from_raises():
-    with pytest.raises(S.SimError):
-        S.worst({})
-
-
-def test_mismatch_is_symmetric():
-    assert S.mismatch_pct(102, 98) == pytest.approx(4.0)
-    assert S.mismatch_pct(98, 102) == pytest.approx(4.0)
+PORTS = ["A", "Y", "VDD", "VSS"]
 
 
 def test_balance_width_takes_the_least_worst_corner():
@@ -73,31 +16,15 @@ def test_balance_width_takes_the_least_worst_corner():
         S.balance_width(ws, [[3, 2, 1], [2, 1, 0.5]])
 
 
-def test_table_reads():
-    r = S.read_table(CASES / "ok.txt", ["time", "v(l0_4)", "v(l0_5)"])
-    assert list(r["v(l0_5)"]) == [1.2, 0.6, 0.0]
-
-
-@pytest.mark.parametrize("name", ["garbled.txt", "ragged.txt", "short.txt", "nan.txt", "absent.txt"])
-def test_bad_output_raises(name):
-    with pytest.raises(S.SimError):
-        S.read_table(CASES / name, ["time", "v(l0_4)"])
-
-
-def test_missing_vector_raises():
-    with pytest.raises(S.SimError, match="missing"):
-        S.read_table(CASES / "ok.txt", ["time", "v(l0_6)"])
-
-
-def test_wrong_kit_raises():
-    with pytest.raises(S.SimError, match="nokit"):
-        S.kit_paths(os.environ.get("PDK_ROOT", "/"), "nokit")
-
-
 @pytest.mark.parametrize("stage", [(1, 0.97, 1, 1.0), (1, 0.74, 1, 1.25), (1, 0.745, 1, 1.0), (1.5, 0.74, 1, 1.0)])
 def test_row_template_is_enforced(stage):
     with pytest.raises(ValueError):
         S.check_stage(stage)
+
+
+def test_subckt_renames_a_netlist():
+    text = S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS)
+    assert S.subckt("sprit_tdc_delay_0", text).startswith(".subckt sprit_tdc_delay_0 A Y VDD VSS\n")
 
 
 def test_failed_simulation_raises(tmp_path, monkeypatch):
@@ -106,66 +33,6 @@ def test_failed_simulation_raises(tmp_path, monkeypatch):
     with pytest.raises(S.SimError, match="ngspice exit"):
         S.run("bad", text.replace("sg13_lv_nmos w=1u", "nokit_nmos w=1u"), vectors)
 
-
-PORTS = ["A", "Y", "VDD", "VSS"]
-
-
-@pytest.mark.parametrize("text, value", [("2.16u", 2.16e-6), ("130.00n", 130e-9), ("1.8614e-16", 1.8614e-16),
-                                         ("0.2516p", 0.2516e-12), ("1meg", 1e6), ("3", 3.0)])
-def test_numbers_read(text, value):
-    assert S.number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["1.06uu", "3.5#5e-16", "", "u"])
-def test_garbled_number_raises(text):
-    with pytest.raises(S.SimError, match="garbled number"):
-        S.number(text)
-
-
-def test_extracted_netlist_reads():
-    text = S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS)
-    assert text.startswith(".subckt sprit_tdc_delay A Y VDD VSS\n") and text.endswith("\n.ends\n")
-    assert text.count("sg13_lv_pmos") == 3 and text.count("sg13_lv_nmos") == 3 and "Cw5 VSS Y 3.5556e-16" in text
-    assert S.subckt("sprit_tdc_delay_0", text).startswith(".subckt sprit_tdc_delay_0 A Y VDD VSS\n")
-
-
-def test_cdl_devices_become_instances():
-    text = S.netlist(CASES / "sprit_tdc_delay.cdl", "sprit_tdc_delay", PORTS)
-    assert "XMN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.22u l=130.00n ng=3" in text
-    assert "PININFO" not in text
-
-
-@pytest.mark.parametrize("old, new, match", [
-    (".ends sprit_tdc_delay", "", "no .ends"),
-    ("A Y VDD VSS\n", "Y A VDD VSS\n", "ports"),
-    (".subckt sprit_tdc_delay", ".subckt sprit_tdc_dly", "0 subcircuits"),
-    ("3.5556e-16", "3.55#56e-16", "garbled number"),
-    ("w=1.06u", "w=1.06uu", "garbled number"),
-    ("l=0.13u pre_layout=0\nX4", "pre_layout=0\nX4", "garbled device"),
-    ("pre_layout=0\nX4", "pre_layout\nX4", "garbled device"),
-    ("Cw5 VSS Y", "Cw5 VSS", "unexpected line"),
-    ("sg13_lv_pmos", "nokit_pmos", "unexpected line"),
-])
-def test_garbled_netlist_raises(tmp_path, old, new, match):
-    text = (CASES / "sprit_tdc_delay.spice").read_text()
-    assert old in text
-    (tmp_path / "cell.spice").write_text(text.replace(old, new))
-    with pytest.raises(S.SimError, match=match):
-        S.netlist(tmp_path / "cell.spice", "sprit_tdc_delay", PORTS)
-
-
-def test_netlist_without_pmos_raises(tmp_path):
-    text = re.sub(r"\n\S+ .* sg13_lv_pmos .*", "", (CASES / "sprit_tdc_delay.spice").read_text())
-    (tmp_path / "cell.spice").write_text(text)
-    with pytest.raises(S.SimError, match="lacks"):
-        S.netlist(tmp_path / "cell.spice", "sprit_tdc_delay", PORTS)
-
-
-def test_two_subcircuits_of_one_name_raise(tmp_path):
-    text = (CASES / "sprit_tdc_delay.spice").read_text()
-    (tmp_path / "cell.spice").write_text(text + text)
-    with pytest.raises(S.SimError, match="2 subcircuits"):
-        S.netlist(tmp_path / "cell.spice", "sprit_tdc_delay", PORTS)
 
 
 def test_missing_extracted_netlist_fails_before_any_run(tmp_path, monkeypatch):
@@ -264,3 +131,264 @@ def test_driver_worst_in_both_orders(worse):
     w = S.drv_worst(m, b)
     assert w["delay_ratio"] == pytest.approx(1.02) and w["delay_ratio_at"] == f"{worse} fall"
     assert w["cin_ratio"] == pytest.approx(0.95)
+
+
+# SECOND CALCULATIONS
+
+ROOT = Path(__file__).resolve().parent.parent
+XS, YS = [0.01, 0.02, 0.05], [0.001, 0.003]
+TABLE = [[1.0, 2.0], [3.0, 5.0], [4.0, 10.0]]
+RUN_LOG = """Circuit: * run at tt, 1.2 v, 25 c
+t_fall              =  2.701646e-11 targ=  2.581752e-10 trig=  2.311587e-10
+t_rise              =  2.702200e-11 targ=  1.261909e-09 trig=  1.234887e-09
+rise_ps = 2.7022000000e+01
+fall_ps = 2.7016460000e+01
+Note: Simulation executed from .control section
+"""
+
+
+def test_interpolation_is_exact_at_the_grid_points():
+    for i, x in enumerate(XS):
+        for j, y in enumerate(YS):
+            assert S.bilinear(XS, YS, TABLE, x, y) == pytest.approx(TABLE[i][j], abs=1e-12)
+
+
+def test_interpolation_is_linear_between_the_grid_points():
+    assert S.bilinear(XS, YS, TABLE, 0.015, 0.001) == pytest.approx(2.0)
+    assert S.bilinear(XS, YS, TABLE, 0.02, 0.002) == pytest.approx(4.0)
+    assert S.bilinear(XS, YS, TABLE, 0.03, 0.0015) == pytest.approx((2 * 3.0 + 4.0) / 3 * 0.75
+                                                                    + (2 * 5.0 + 10.0) / 3 * 0.25)
+
+
+@pytest.mark.parametrize("x, y", [(0.0099, 0.002), (0.0501, 0.002), (0.02, 0.00099), (0.02, 0.00301)])
+def test_interpolation_outside_the_table_raises(x, y):
+    with pytest.raises(S.SimError, match="outside the table"):
+        S.bilinear(XS, YS, TABLE, x, y)
+
+
+@pytest.mark.parametrize("tolerance", [S.VM_TOL, S.DRV_TOL, S.LIB_TOL])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_just_inside_and_just_past_its_tolerance(tolerance, sign):
+    inside = S.compare("x", "typ_1p20V_25C", "rise", 100 * (1 + sign * 0.999 * tolerance / 100), 100.0, tolerance)
+    past = S.compare("x", "typ_1p20V_25C", "rise", 100 * (1 + sign * 1.001 * tolerance / 100), 100.0, tolerance)
+    assert inside["ok"] and inside["margin_pct"] == pytest.approx(0.001 * tolerance)
+    assert not past["ok"] and past["margin_pct"] == pytest.approx(-0.001 * tolerance)
+    assert inside["diff_pct"] == pytest.approx(sign * 0.999 * tolerance)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_both_orders(order):
+    rows = [S.compare("lib", "typ_1p20V_25C", "rise", 106.0, 100.0, S.LIB_TOL),
+            S.compare("lib", "slow_1p08V_125C", "fall", 95.0, 100.0, S.LIB_TOL)][::order]
+    i, margin = S.least_margin(rows)
+    assert rows[i]["corner"] == "typ_1p20V_25C" and margin == pytest.approx(S.LIB_TOL - 6.0)
+
+
+def test_figures_are_read_from_a_run_log(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    assert S.run_figures(tmp_path / "run.log", ["rise_ps", "fall_ps"]) == {"rise_ps": 27.022, "fall_ps": 27.01646}
+
+
+def test_missing_run_log_raises(tmp_path):
+    with pytest.raises(S.SimError, match="no run.log"):
+        S.run_figures(tmp_path / "run.log", ["rise_ps"])
+
+
+def test_run_log_without_a_figure_raises(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG.replace("fall_ps = 2.7016460000e+01\n", ""))
+    with pytest.raises(S.SimError, match="no figure fall_ps"):
+        S.run_figures(tmp_path / "run.log", ["rise_ps", "fall_ps"])
+
+
+@pytest.mark.parametrize("value", ["2.70x1e+01", "", "nan", "27.0 ps", "27.0p", "2.7e+01 targ= 1e-10"])
+def test_garbled_figure_raises(tmp_path, value):
+    (tmp_path / "run.log").write_text(RUN_LOG.replace("= 2.7016460000e+01", f"= {value}"))
+    with pytest.raises(S.SimError, match="garbled figure"):
+        S.run_figures(tmp_path / "run.log", ["rise_ps", "fall_ps"])
+
+
+def test_figure_printed_twice_raises(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG + "rise_ps = 2.8e+01\n")
+    with pytest.raises(S.SimError, match="printed twice"):
+        S.run_figures(tmp_path / "run.log", ["rise_ps"])
+
+
+class Finished:
+    def __init__(self, returncode):
+        self.returncode, self.stdout, self.stderr = returncode, "", "ngspice: timestep too small\n"
+
+
+def test_signoff_run_without_a_run_log_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(S.subprocess, "run", lambda *a, **k: Finished(0))
+    with pytest.raises(S.SimError, match="no run.log"):
+        S.signoff_figures(tmp_path / "signoff", {"delay": ["rise_ps"]}, 2)
+
+
+def test_failed_signoff_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(S.subprocess, "run", lambda *a, **k: Finished(1))
+    with pytest.raises(S.SimError, match="exit 1"):
+        S.signoff_figures(tmp_path / "signoff", {"delay": ["rise_ps"]}, 2)
+    assert "timestep too small" in (tmp_path / "signoff.log").read_text()
+
+
+def test_stale_run_log_is_not_read(tmp_path, monkeypatch):
+    stale = tmp_path / "signoff" / "spec" / "delay" / "typ_1p20V_25C" / "run.log"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(RUN_LOG)
+    monkeypatch.setattr(S.subprocess, "run", lambda *a, **k: Finished(0))
+    with pytest.raises(S.SimError, match="no run.log"):
+        S.signoff_figures(tmp_path / "signoff", {"delay": ["rise_ps"]}, 2)
+
+
+def test_tap_load_is_read_from_the_delay_bench():
+    tap = S.deck_params((ROOT / "benches" / "delay.sp").read_text(), ("cdpin", "cwire"))
+    assert tap == {"cdpin": pytest.approx(1.5e-15), "cwire": pytest.approx(1.61e-15)}
+
+
+def test_missing_cwire_raises():
+    text = "\n".join(ln for ln in (ROOT / "benches" / "delay.sp").read_text().splitlines()
+                     if not ln.startswith(".param cwire"))
+    with pytest.raises(S.SimError, match="no .param cwire"):
+        S.deck_params(text, ("cdpin", "cwire"))
+
+
+@pytest.mark.parametrize("line", [".param cwire={2*cdpin}", ".param cwire=1.61f\n.param cwire=1.7f"])
+def test_cwire_not_a_single_number_raises(line):
+    with pytest.raises(S.SimError, match="cwire"):
+        S.deck_params(f".param cdpin=1.5f\n{line}\n", ("cdpin", "cwire"))
+
+
+def test_released_stages_are_the_drawn_sizes():
+    assert S.released_stages("sprit_tdc_delay") == [(3, 0.74, 3, 1.06)]
+    assert S.released_stages("sprit_clkdrv_8") == [(3, 0.72, 3, 1.04), (8, 0.74, 8, 1.19)]
+
+
+def test_transfer_curve_bench_takes_a_netlist():
+    text = S.netlist(CASES / "sprit_tdc_delay.spice", "sprit_tdc_delay", PORTS)
+    deck, vectors = S.vtc_bench("typ_1p20V_25C", [text])
+    assert ".subckt sprit_tdc_delay_0 A Y VDD VSS\n" in deck and "X0 a y0 vdd 0 sprit_tdc_delay_0\n" in deck
+    assert vectors == ["v-sweep", "v(y0)"]
+
+
+LIBERTY = """library (case) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  cell (sprit_tdc_delay) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.0086;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) {
+          index_1 ("0.01, 0.02, 0.05");
+          index_2 ("0.001, 0.003");
+          values ("1, 2", "3, 5", "4, 10");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_liberty_table_and_pin_capacitance_are_read_in_seconds_and_farads(tmp_path):
+    (tmp_path / "case.lib").write_text(LIBERTY)
+    lib = S.liberty.read(tmp_path / "case.lib")
+    S.liberty_units(lib, "case.lib")
+    x, y, v = S.liberty_table(lib, "case.lib", "sprit_tdc_delay", "Y", "A", "cell_rise")
+    assert x == pytest.approx([1e-11, 2e-11, 5e-11]) and y == pytest.approx([1e-15, 3e-15])
+    assert v[2][1] == pytest.approx(10e-9)
+    assert S.pin_capacitance(lib, "case.lib", "sprit_tdc_delay", "A") == pytest.approx(8.6e-15)
+    with pytest.raises(S.SimError, match="cell_fall"):
+        S.liberty_table(lib, "case.lib", "sprit_tdc_delay", "Y", "A", "cell_fall")
+
+
+@pytest.mark.parametrize("old, new", [('"1ns"', '"1ps"'), ("(1, pf)", "(1, ff)"),
+                                      ("slew_lower_threshold_pct_fall : 10", "slew_lower_threshold_pct_fall : 20")])
+def test_liberty_in_other_units_or_thresholds_raises(tmp_path, old, new):
+    (tmp_path / "case.lib").write_text(LIBERTY.replace(old, new))
+    with pytest.raises(S.SimError, match="not"):
+        S.liberty_units(S.liberty.read(tmp_path / "case.lib"), "case.lib")
+
+
+def test_second_refuses_extracted():
+    with pytest.raises(SystemExit):
+        S.cli(["--second", "--extracted", "build/extracted"])
+
+
+# WHAT THE SECOND CALCULATIONS CATCH
+# Figures of `python -m sprit.sizing --second`, 2026-12-20, typical corner; each case puts one wrong input
+# into a comparison. The exchanged edges are listed misses: both cells are balanced, so no tolerance sees them.
+
+FIT = {"n": {"beta": 946e-6, "vt": 0.397}, "p": {"beta": 524e-6, "vt": 0.377}}
+VM_RUN = 0.6028
+LE = {"rise": [13.34e-12, 8.99e-12], "fall": [13.12e-12, 9.58e-12], "c_um": 1.807e-15}
+DRV_RUN = {"rise": 102.12e-12, "fall": 101.51e-12}
+DELAY_RUN = {"rise": 27.02e-12, "fall": 27.02e-12}
+EDGE_RUN = {"rise": 28.03e-12, "fall": 37.55e-12}   # input edge that makes each output edge
+TAP = 1.5e-15 + 1.61e-15
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+def vm_case(wrong):
+    wn, wp, fit = 2.22, 3.18, FIT
+    if wrong == "pMOS width x 2":
+        wp *= 2
+    elif wrong == "pMOS width / 2":
+        wp /= 2
+    elif wrong == "nMOS and pMOS fits exchanged":
+        fit = {"n": FIT["p"], "p": FIT["n"]}
+    return [S.compare("vm", "typ", "V_M", S.vm_hand(fit, wn, wp, 1.2), VM_RUN, S.VM_TOL)]
+
+
+def drv_case(wrong):
+    (g1, g2), load = (S.gate_um(st) for st in S.released_stages("sprit_clkdrv_8")), S.DRV_LOAD
+    if wrong == "load x 2":
+        load *= 2
+    elif wrong == "stage 2 gate / 2":
+        g2 /= 2
+    elif wrong == "stage 1 gate x 2":
+        g1 *= 2
+    hand = S.driver_hand(LE, g1, g2, load)
+    edge = (lambda e: OTHER[e]) if wrong == "rise and fall exchanged" else (lambda e: e)
+    return [S.compare("drv", "typ", e, hand[edge(e)], DRV_RUN[e], S.DRV_TOL) for e in ("rise", "fall")]
+
+
+def lib_case(wrong):
+    path = Path(__file__).parent.parent / "views" / "lib" / "sprit_typ_1p20V_25C.lib"
+    lib = S.liberty.read(path)
+    pin = S.pin_capacitance(lib, path, "sprit_tdc_delay", "A")
+    tables = {e: S.liberty_table(lib, path, "sprit_tdc_delay", "Y", "A", f"cell_{e}") for e in ("rise", "fall")}
+    rows = []
+    for e in ("rise", "fall"):
+        table = tables[OTHER[e]] if wrong == "cell_rise and cell_fall exchanged" else tables[e]
+        edge = EDGE_RUN[OTHER[e]] if wrong == "input edges exchanged" else EDGE_RUN[e]
+        load = TAP + (0 if wrong == "pin A capacitance left out" else pin)
+        run = DELAY_RUN[OTHER[e]] if wrong == "bench rise and fall exchanged" else DELAY_RUN[e]
+        rows.append(S.compare("lib", "typ", e, S.bilinear(*table, edge, load), run, S.LIB_TOL))
+    return rows
+
+
+@pytest.mark.parametrize("case, wrong, caught", [
+    (vm_case, "", False), (vm_case, "pMOS width x 2", True), (vm_case, "pMOS width / 2", True),
+    (vm_case, "nMOS and pMOS fits exchanged", True),
+    (drv_case, "", False), (drv_case, "load x 2", True), (drv_case, "stage 2 gate / 2", True),
+    (drv_case, "stage 1 gate x 2", True), (drv_case, "rise and fall exchanged", False),
+    (lib_case, "", False), (lib_case, "input edges exchanged", True),
+    (lib_case, "cell_rise and cell_fall exchanged", True), (lib_case, "pin A capacitance left out", True),
+    (lib_case, "bench rise and fall exchanged", False),
+])
+def test_what_each_comparison_catches(case, wrong, caught):
+    rows = case(wrong)
+    assert any(not r["ok"] for r in rows) == caught, [round(r["diff_pct"], 2) for r in rows]

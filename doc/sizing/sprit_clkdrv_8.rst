@@ -189,63 +189,126 @@ After extraction
 ----------------
 
 The post-layout runs repeat the bench above on the drawn cell in three views: from its schematic
-netlist, from the same netlist with pre_layout = 0 on every device, and from the netlist of
-``signoff extract signoff/sprit.toml sprit_tdc_delay sprit_clkdrv_8 sg13g2_buf_8 sg13g2_inv_1 --to
-build/postlayout/extracted --out build/postlayout/signoff``. This is the C-only netlist that signoff
-simulates. Every finger is a device of its own with its drawn diffusion, and the wiring is
-capacitance between nets, with no resistance. sg13g2_buf_8 and the sg13g2_inv_1 that drives A are
-taken the same way, from the kit's netlist in the schematic rows (with pre_layout = 0 in the second
-view) and from ``signoff extract`` of the kit's layouts in the extracted rows. With ``--pmos-finger
-NET=W``, the run also repeats the bench on the extracted netlist with the pMOS fingers that NET
-gates set to W um. Their diffusion areas and perimeters are rescaled as a drawn finger of that width
-would have them, and the wiring is left as extracted.
+netlist, from the same netlist with pre_layout = 0 on every device, and from an extracted netlist.
+sg13g2_buf_8 and the sg13g2_inv_1 that drives A are taken the same way, from the kit's netlist in
+the schematic rows (with pre_layout = 0 in the second view) and from ``signoff extract`` of the
+kit's layouts in the extracted rows. With ``--pmos-finger NET=W``, a run also repeats the bench on
+the extracted netlist with the pMOS fingers that NET gates set to W um. Their diffusion areas and
+perimeters are rescaled as a drawn finger of that width would have them, and the wiring is left as
+extracted.
+
+The extracted netlists were written on 2026-12-20 from the same drawing into three folders:
+
+- C-only, by ``signoff extract build/postlayout/c_only.toml sprit_tdc_delay sprit_clkdrv_8
+  sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/c --out build/postlayout/signoff_c``, where
+  ``c_only.toml`` is ``signoff/sprit.toml`` of commit ac198ec, which has no ``parasitics`` entry
+- RC, by ``signoff extract build/postlayout/rc.toml sprit_tdc_delay sprit_clkdrv_8 sg13g2_buf_8
+  sg13g2_inv_1 --to build/postlayout/rc --out build/postlayout/signoff_rc``, where ``rc.toml`` is
+  the same file with ``parasitics = "rc"`` in [library] (``signoff extract signoff/sprit.toml``
+  with the same cells, on a ``signoff/sprit.toml`` that sets ``parasitics = "rc"``, wrote the same
+  netlists byte for byte)
+- RC with buf_8 in RC too, by ``signoff extract build/postlayout/rc_buf8.toml sprit_tdc_delay
+  sprit_clkdrv_8 sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/rc_buf8 --out
+  build/postlayout/signoff_rc_buf8``, where ``rc_buf8.toml`` is ``rc.toml`` with a [[cell]] entry
+  for sg13g2_buf_8 that gives the kit's GDS, CDL and LEF and ``parasitics = "rc"``
+
+In the C-only netlist every finger is a device of its own with its drawn diffusion, and the wiring
+is capacitance between nets, with no resistance. These netlists are the same, byte for byte, as
+those in ``build/postlayout/extracted`` that this section used before. The RC netlist comes from
+Magic's resistance extraction. It holds the same devices and the same capacitance between each
+pair of nets, spread over the pieces of each net, and adds the resistance between the pieces. In
+sprit_clkdrv_8 that is 15 ohm between A and stage 1's gates, 21 to 25 ohm between stage 1's drains
+and stage 2's gates (n1), and at most 11 ohm between each drain of stage 2 and X.
+
+The ``parasitics`` entry in [library] reaches only the library's own cells. Under ``rc.toml``,
+signoff extracted sg13g2_buf_8 and sg13g2_inv_1 without resistance too, with no resistance step in
+their scripts and no error, and their netlists in ``build/postlayout/rc`` are the same, byte for
+byte, as in ``build/postlayout/c``. Listed as a cell of its own in ``rc_buf8.toml``, sg13g2_buf_8 is
+extracted with resistance, and netgen matches that netlist to the kit's CDL. The other three
+netlists in ``build/postlayout/rc_buf8`` are the same as in ``build/postlayout/rc``, so the inv_1
+that drives A stays C-only in every run.
+
+The runs on these folders, 24 to 39 s each with two ngspice processes, with decks, logs and
+``summary.txt`` under ``build/postlayout/`` (kept there as ``summary_c.txt``, ``summary_rc.txt``
+and ``summary_rc_buf8.txt``), are:
+
+- the C-only run, **python -m sprit.sizing --extracted build/postlayout/c -j 2 --pmos-finger
+  n1=1.17,1.19,1.21 --pmos-finger A=1.02, 2026-12-20**
+- the RC run, **python -m sprit.sizing --extracted build/postlayout/rc -j 2 --pmos-finger
+  n1=1.17,1.19,1.21 --pmos-finger A__label2xt0=1.02, 2026-12-20**
+- the RC run with buf_8, **python -m sprit.sizing --extracted build/postlayout/rc_buf8 -j 2
+  --pmos-finger n1=1.17,1.19,1.21 --pmos-finger A__label2xt0=1.02, 2026-12-20**
+
+In the RC netlist A reaches stage 1's gates through its 15 ohm resistor, and Magic names the gate
+side of it A__label2xt0. With ``--pmos-finger A=1.02`` the RC run stops at once with "net A gates no
+pMOS", so the two RC runs name that net instead, which sets the same three fingers. Stage 2's gates
+are on n1 in both netlists. The C-only run gives the same figures as the earlier run on
+``build/postlayout/extracted``. The two RC runs give the same sprit_clkdrv_8 figures and differ
+only in buf_8 and the ratios to it.
 
 The cell as first drawn, with 1.17 um pMOS fingers in stage 2, is the drawing of commit a920a57. It
 was rebuilt from an export of that commit (``git archive a920a57``) at ``build/postlayout/a920a57``
 with ``python -m sprit.build --out build`` (the command that ``make cells`` runs) and extracted
-there with the command above. The run **python -m sprit.sizing --extracted
+there with ``signoff extract signoff/sprit.toml sprit_tdc_delay sprit_clkdrv_8 sg13g2_buf_8
+sg13g2_inv_1 --to build/postlayout/extracted --out build/postlayout/signoff``, which wrote C-only
+netlists. The run **python -m sprit.sizing --extracted
 build/postlayout/a920a57/build/postlayout/extracted -j 2 --pmos-finger n1=1.19,1.21 --pmos-finger
 A=1.02, 2026-12-20**, made from the present tree, gives its extracted figures. Its schematic rows
 are the present CDL's and are not used here. Every locked limit held, but the skew rose from +0.37%
 to +1.38% at typ and from -0.36% to +0.52% at slow. Both corners leaned the same way (X rising
-late), and typ kept only 0.62% of the 2% limit.
+late), and typ kept only 0.62% of the 2% limit. The first drawing was not extracted with resistance.
 
-The table below comes from the run on the present drawing, **python -m sprit.sizing --extracted
-build/postlayout/extracted -j 2 --pmos-finger n1=1.17,1.19,1.21 --pmos-finger A=1.02, 2026-12-20**
-(about 30 s with two ngspice processes, with decks, logs and ``summary.txt`` under
-``build/postlayout/``). Each row sets the pMOS fingers of one stage of the extracted cell. The
-1.17 um row approximates the first drawing, because its wiring is the 1.19 um drawing's. The
-rescaled fingers have the same diffusion as the first drawing's extracted fingers, and the wiring
-capacitances of the two netlists differ by 3 aF at most. The row's delays agree with the run on the
-first drawing to within 0.02 ps.
+The table below comes from the three runs. Each row sets the pMOS fingers of one stage of the
+extracted cell. The 1.17 um row approximates the first drawing, because its wiring is the 1.19 um
+drawing's. The rescaled fingers have the same diffusion as the first drawing's extracted fingers,
+and the wiring capacitances of the two netlists differ by 3 aF at most. The row's C-only delays
+agree with the run on the first drawing to within 0.02 ps. The input capacitance ratio is the same
+in all three runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Change from the drawn cell
-     - Skew, typ / slow
-     - Worst delay ratio
+     - Skew typ / slow, C-only
+     - Skew typ / slow, RC
+     - Worst delay ratio, C-only
+     - Worst delay ratio, RC
+     - Worst delay ratio, RC with buf_8
      - Input capacitance ratio
    * - stage 2 pMOS finger 1.17 um (approximates the first drawing)
      - +1.38 % / +0.52 %
+     - +1.35 % / +0.51 %
      - 1.003
+     - 1.015
+     - 1.002
      - 0.922
    * - none (stage 2 pMOS finger 1.19 um)
      - +0.62 % / -0.21 %
+     - +0.59 % / -0.21 %
      - 1.006
+     - 1.019
+     - 1.005
      - 0.922
    * - stage 2 pMOS finger 1.21 um
      - -0.12 % / -0.91 %
+     - -0.14 % / -0.91 %
      - 1.010
+     - 1.022
+     - 1.009
      - 0.922
    * - stage 1 pMOS finger 1.02 um
      - -0.29 % / -1.07 %
+     - -0.30 % / -1.07 %
      - 1.013
+     - 1.025
+     - 1.012
      - 0.914
 
 The skew moves by about 0.8% between the corners, so the best a single width can do is to put the
 two corners on either side of zero. Among the stage 2 widths, 1.19 um keeps the larger of the two
-skews smallest, at 0.62%.
+skews smallest, at 0.62% (0.59% with resistance). The resistance moves no skew by more than 0.03%
+and keeps the order of the rows in worst delay ratio, so the choice of 1.19 um stands on the RC
+netlist.
 
 The other remedy was to narrow stage 1's pMOS to 1.02 um and leave stage 2 at 1.17 um. The run on
 the first drawing gives that change a skew of +0.48% / -0.34%, a worst delay ratio of 1.009 and an
@@ -260,76 +323,232 @@ they are now taken on the drawn cell. The 1.17 um row's worst delay ratio moved 
 although both are 1.0025 to four places. The stage 1 row's skew moved by -0.77% at typ and -0.73% at
 slow, and its worst delay ratio from 1.009 to 1.013.
 
-The same run on the present drawing gives the drawn cell's own rows in the table below. Both its
-schematic and its extracted rows are for the drawn 1.19 um fingers.
+The same runs give the drawn cell's own figures in the two tables below, both for the drawn 1.19 um
+fingers. The schematic column is the same in all three runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Netlist
+     - sprit_clkdrv_8
+     - Schematic
+     - Extracted, C-only
+     - Extracted, RC
+   * - typ_1p20V_25C
      - Rise
-     - Fall
-     - Skew
-     - buf_8 rise / fall
-     - Rise ratio
-     - Fall ratio
-     - Input capacitance ratio
-   * - typ_1p20V_25C
-     - schematic
      - 102.56 ps
-     - 102.99 ps
-     - -0.42 %
-     - 104.29 / 99.36 ps
-     - 0.983
-     - 1.037
-     - 0.947 (9.18 fF / 9.69 fF)
-   * - typ_1p20V_25C
-     - extracted
      - 100.86 ps
+     - 102.12 ps
+   * - typ_1p20V_25C
+     - Fall
+     - 102.99 ps
      - 100.24 ps
+     - 101.51 ps
+   * - typ_1p20V_25C
+     - Skew
+     - -0.42 %
      - +0.62 %
-     - 105.41 / 99.63 ps
-     - 0.957
-     - 1.006
-     - 0.922 (8.47 fF / 9.19 fF)
+     - +0.59 %
+   * - typ_1p20V_25C
+     - Input capacitance
+     - 9.18 fF
+     - 8.47 fF
+     - 8.47 fF
    * - slow_1p08V_125C
-     - schematic
+     - Rise
      - 160.56 ps
-     - 162.35 ps
-     - -1.11 %
-     - 163.13 / 157.05 ps
-     - 0.984
-     - 1.034
-     - 0.947 (8.63 fF / 9.11 fF)
-   * - slow_1p08V_125C
-     - extracted
      - 160.39 ps
+     - 161.68 ps
+   * - slow_1p08V_125C
+     - Fall
+     - 162.35 ps
      - 160.72 ps
+     - 162.02 ps
+   * - slow_1p08V_125C
+     - Skew
+     - -1.11 %
      - -0.21 %
-     - 167.61 / 160.19 ps
-     - 0.957
-     - 1.003
-     - 0.921 (8.13 fF / 8.83 fF)
+     - -0.21 %
+   * - slow_1p08V_125C
+     - Input capacitance
+     - 8.63 fF
+     - 8.13 fF
+     - 8.13 fF
 
-Every locked limit holds on the extracted netlist. The skew is +0.62% at typ and -0.21% at slow,
-which leaves at least 1.38% of the 2% limit at both corners. The run on the first drawing, with its
-fingers rescaled to 1.19 um, agrees with these extracted figures to within 0.02 ps. The wider pMOS
-moved the fall ratio from the first drawing's 1.002 at typ and 1.000 at slow to 1.006 and 1.003, so
-the stretch rows (both ratios at most 1.0) are missed by the fall ratio alone, by 0.6% at typ and
-0.3% at slow. The input capacitance is the same as on the first drawing, since stage 1 is unchanged.
-The schematic rows now lean the other way (-0.42% at typ, -1.11% at slow), because the width was set
-for the extracted netlist, which is what the limit applies to.
+In the table of ratios, the RC column sets the RC driver against the C-only buf_8 of
+``build/postlayout/rc``, and the column "RC with buf_8" sets it against buf_8 extracted with
+resistance too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sg13g2_buf_8 and ratios
+     - Schematic
+     - Extracted, C-only
+     - Extracted, RC
+     - Extracted, RC with buf_8
+   * - typ_1p20V_25C
+     - buf_8 rise / fall
+     - 104.29 / 99.36 ps
+     - 105.41 / 99.63 ps
+     - 105.41 / 99.64 ps
+     - 106.74 / 100.97 ps
+   * - typ_1p20V_25C
+     - buf_8 input capacitance
+     - 9.69 fF
+     - 9.19 fF
+     - 9.19 fF
+     - 9.19 fF
+   * - typ_1p20V_25C
+     - Rise ratio
+     - 0.983
+     - 0.957
+     - 0.969
+     - 0.957
+   * - typ_1p20V_25C
+     - Fall ratio
+     - 1.037
+     - 1.006
+     - 1.019
+     - 1.005
+   * - typ_1p20V_25C
+     - Input capacitance ratio
+     - 0.947
+     - 0.922
+     - 0.922
+     - 0.922
+   * - slow_1p08V_125C
+     - buf_8 rise / fall
+     - 163.13 / 157.05 ps
+     - 167.61 / 160.19 ps
+     - 167.61 / 160.19 ps
+     - 168.99 / 161.57 ps
+   * - slow_1p08V_125C
+     - buf_8 input capacitance
+     - 9.11 fF
+     - 8.83 fF
+     - 8.83 fF
+     - 8.83 fF
+   * - slow_1p08V_125C
+     - Rise ratio
+     - 0.984
+     - 0.957
+     - 0.965
+     - 0.957
+   * - slow_1p08V_125C
+     - Fall ratio
+     - 1.034
+     - 1.003
+     - 1.011
+     - 1.003
+   * - slow_1p08V_125C
+     - Input capacitance ratio
+     - 0.947
+     - 0.921
+     - 0.921
+     - 0.921
+
+Every locked limit holds on every extracted netlist. The resistance slows the driver by 1.26 to
+1.30 ps on each edge at both corners, about 1.3% at typ and 0.8% at slow. Both edges move alike, so
+the skew stays at +0.59% at typ and -0.21% at slow, which leaves at least 1.41% of the 2% limit.
+The input capacitance does not move, because the charge into A does not depend on the resistance in
+its path.
+
+Extracted with resistance too, buf_8 slows by 1.33 to 1.38 ps on each edge, about as much as the
+driver. With both cells extracted with resistance, the ratios move from the C-only ones by 0.001 at
+most, to a rise ratio of 0.957 at both corners and a fall ratio of 1.005 at typ and 1.003 at slow.
+Against the C-only buf_8 of ``build/postlayout/rc`` only the driver carries the resistance, and the
+fall ratio reads 1.019 at typ and 1.011 at slow. Those ratios set an RC netlist against a C-only
+one, and they are shown because signoff writes the kit cells that way. buf_8's netlist is the same
+in the C-only and RC runs. Its typ fall differs by 0.01 ps between them (99.63 and 99.64 ps) because
+it shares a deck, and so the time steps, with the driver.
+
+The run on the first drawing, with its fingers rescaled to 1.19 um, agrees with the C-only figures
+to within 0.02 ps. The wider pMOS moved the fall ratio from the first drawing's 1.002 at typ and
+1.000 at slow to 1.006 and 1.003, so the stretch rows (both ratios at most 1.0) are missed by the
+fall ratio alone, by 0.6% at typ and 0.3% at slow. With buf_8 in RC too, they are missed by 0.5%
+and 0.3%. The input capacitance is the same as on the first drawing, since stage 1 is unchanged.
+The schematic column now leans the other way (-0.42% at typ, -1.11% at slow), because the width was
+set for the extracted netlist, which is what the limit applies to.
 
 Both input capacitances are lower after extraction, because the kit's MOS models add an allowance
 for layout capacitance by default (pre_layout = 1) that the extracted netlist replaces with the
-drawn diffusion and wiring (pre_layout = 0). The run's second view measures that allowance. With
+drawn diffusion and wiring (pre_layout = 0). The runs' second view measures that allowance. With
 pre_layout = 0 on every device of the schematic, the cell's input capacitance is 6.10 fF at typ and
 5.76 fF at slow (sg13g2_buf_8's is 6.43 fF and 6.07 fF). The allowance thus adds 3.08 fF at typ,
-where the drawn diffusion and wiring add 2.37 fF. That view carries no layout capacitance at all, so
-it serves only to measure the allowance. Its delays (80.40 ps rise and 78.49 ps fall at typ) are not
-figures of the cell.
+where the drawn diffusion and wiring add 2.37 fF on either extracted netlist. That view carries no
+layout capacitance at all, so it serves only to measure the allowance. Its delays (80.40 ps rise
+and 78.49 ps fall at typ) are not figures of the cell.
 
 The locked pass marks (``drv8_rise``, ``drv8_fall``, ``drv8_cin``, ``drv8_skew``) still come from
-signoff's own benches, which are not written yet. The figures here are this note's bench on
-signoff's netlist, not those marks.
+signoff's own benches, which are not written yet. The figures here are this note's bench on the
+netlists of ``signoff extract``, not those marks.
+
+Second calculation
+------------------
+
+The driver's delay is compared with the hand estimate at both corners by the run **python -m
+sprit.sizing --second, 2026-12-20** (15 s with two ngspice processes, with decks, logs,
+``summary.txt`` and ``results.json`` under ``build/second/``). The run starts ``signoff sim
+signoff/sprit.toml delay drv8 --out build/second/signoff -j 2`` itself and reads the bench figures
+from each run's ``run.log``. It exits non-zero when a comparison is outside its tolerance, and it
+stops with a message when a file, a figure or a simulation is missing. The same run checks
+sprit_tdc_delay ("sprit_tdc_delay sizing", section "Second calculation").
+
+The hand figure is d = gh + p of "Hand estimate", summed over the two stages. g and p come from this
+run's fanout chains of the same unit inverter (two fingers of 0.74 um nMOS and 1.11 um pMOS), which
+repeat the fits in that section to the digits shown there. The stage sizes are the released ones,
+from ``sprit.library`` through ``driver_stages``, with 5.28 um of gate in stage 1 and 15.44 um in
+stage 2. That gives h1 = 2.92 and h2 = 3.58 (typ) / 3.80 (slow). X rises when stage 1's output
+falls, so the hand rise is stage 1's fall plus stage 2's rise. The second figures are ``rise_ps``
+and ``fall_ps`` of signoff's drv8 bench (``benches/drv8.sp``) on signoff's extracted netlists, timed
+from A to X. They agree with the RC column of "After extraction" to the 0.01 ps shown there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Hand (d = gh + p)
+     - drv8 bench
+     - Difference
+     - Margin (tolerance 10%)
+   * - typ_1p20V_25C
+     - Rise
+     - 104.75 ps
+     - 102.12 ps
+     - +2.57 %
+     - 7.43 %
+   * - typ_1p20V_25C
+     - Fall
+     - 104.60 ps
+     - 101.51 ps
+     - +3.04 %
+     - 6.96 %
+   * - slow_1p08V_125C
+     - Rise
+     - 166.56 ps
+     - 161.68 ps
+     - +3.02 %
+     - 6.98 %
+   * - slow_1p08V_125C
+     - Fall
+     - 166.22 ps
+     - 162.02 ps
+     - +2.60 %
+     - 7.40 %
+
+Differences are (hand - bench) / bench. The tolerance is 10%. The chains that give g and p have
+input edges and finger parasitics of their own, and the hand ignores the wiring, so the estimate
+cannot be expected much closer than the 4% it reached before layout. A factor of 2 in any term of
+the estimate moves it by at least 15%. The hand figures sit 0.1 to 0.2 ps below those of "Hand
+estimate" because the drawn stage 2 has 1.19 um pMOS fingers, not 1.17 um.
+
+The test ``test_what_each_comparison_catches`` in ``tests/test_sizing.py`` puts one wrong input into
+the comparison, with this run's typical figures. Twice the load moves the hand delay by +49%, half
+of stage 2's gate by +30% and twice stage 1's gate by -16%, so each fails. Exchanging rise and fall
+is not caught (+2.4% and +3.2%), because the driver is balanced to within 0.6% at both corners, and
+the test lists it as a miss. The skew is judged by signoff's own
+``drv8_skew`` row, not by this comparison. The comparison also leaves out sg13g2_buf_8 and the
+ratios to it, which signoff's drv8 bench measures directly.

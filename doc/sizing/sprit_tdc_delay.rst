@@ -206,69 +206,238 @@ were fitted around V_M. The fit is local; it would not predict the currents at f
 After extraction
 ----------------
 
-The run **python -m sprit.sizing --extracted build/postlayout/extracted -j 2 --pmos-finger
-n1=1.17,1.19,1.21 --pmos-finger A=1.02, 2026-12-20** repeats the line bench above on the drawn cell
-in three views: from its schematic netlist, from the same netlist with pre_layout = 0 on every
-device, and from the netlist that ``signoff extract`` wrote the same day (decks, logs and
-``summary.txt`` under ``build/postlayout/``). The ``--pmos-finger`` options concern sprit_clkdrv_8
-alone. The netlists come from ``signoff extract signoff/sprit.toml sprit_tdc_delay sprit_clkdrv_8
-sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/extracted --out build/postlayout/signoff``. This is
-the C-only netlist that signoff simulates. Every finger is a device of its own with its drawn
-diffusion, and the wiring is capacitance between nets, with no resistance. The schematic rows repeat
-the figures of the sizing run. The delay element's netlist extracted from the drawing of commit
-a920a57, before sprit_clkdrv_8 was redrawn, is the same, and so are its figures in the run on that
-drawing ("sprit_clkdrv_8 sizing", section "After extraction").
+Two runs repeat the line bench above on the drawn cell, one on each kind of netlist that ``signoff
+extract`` writes:
+
+- the C-only run, **python -m sprit.sizing --extracted build/postlayout/c -j 2 --pmos-finger
+  n1=1.17,1.19,1.21 --pmos-finger A=1.02, 2026-12-20** (24 s with two ngspice processes)
+- the RC run, **python -m sprit.sizing --extracted build/postlayout/rc -j 2 --pmos-finger
+  n1=1.17,1.19,1.21 --pmos-finger A__label2xt0=1.02, 2026-12-20** (27 s)
+
+Each run takes the cell in three views: from its schematic netlist, from the same netlist with
+pre_layout = 0 on every device, and from the extracted netlist. Both write decks, logs and
+``summary.txt`` under ``build/postlayout/``, and their summaries are kept there as ``summary_c.txt``
+and ``summary_rc.txt``. The ``--pmos-finger`` options concern sprit_clkdrv_8 alone. The RC run names
+the driver's input net as the RC netlist does ("sprit_clkdrv_8 sizing", section "After extraction").
+The schematic rows of both runs repeat the figures of the sizing run.
+
+Both folders were extracted on 2026-12-20 from the same drawing:
+
+- C-only: ``signoff extract build/postlayout/c_only.toml sprit_tdc_delay sprit_clkdrv_8
+  sg13g2_buf_8 sg13g2_inv_1 --to build/postlayout/c --out build/postlayout/signoff_c``, where
+  ``c_only.toml`` is ``signoff/sprit.toml`` of commit ac198ec, which has no ``parasitics`` entry
+- RC: ``signoff extract build/postlayout/rc.toml sprit_tdc_delay sprit_clkdrv_8 sg13g2_buf_8
+  sg13g2_inv_1 --to build/postlayout/rc --out build/postlayout/signoff_rc``, where ``rc.toml`` is
+  the same file with ``parasitics = "rc"`` in [library] (``signoff extract signoff/sprit.toml``
+  with the same cells, on a ``signoff/sprit.toml`` that sets ``parasitics = "rc"``, wrote the same
+  netlists byte for byte)
+
+In the C-only netlist every finger is a device of its own with its drawn diffusion, and the wiring
+is capacitance between nets, with no resistance. These netlists are the same, byte for byte, as
+those in ``build/postlayout/extracted`` that this section used before, and the C-only run gives
+the same figures as the run on them. The RC netlist comes from Magic's resistance extraction. It
+holds the same devices and the same capacitance between each pair of nets, spread over the pieces
+of each net, and adds the resistance between the pieces. The two extracted columns below therefore
+differ by the resistance alone. In the delay element it puts 15 ohm between A and the gates, at
+most 10 ohm between each drain and Y, and 6 to 10 ohm between each source and its rail.
+
+The delay element's C-only netlist extracted from the drawing of commit a920a57, before
+sprit_clkdrv_8 was redrawn, is the same, and so are its figures in the run on that drawing
+("sprit_clkdrv_8 sizing", section "After extraction"). That drawing was not extracted with
+resistance.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Netlist
+     - Figure
+     - Schematic
+     - Extracted, C-only
+     - Extracted, RC
+   * - typ_1p20V_25C
      - Rise
-     - Fall
-     - Mismatch
-     - LSB
-     - Slew rise / fall
-   * - typ_1p20V_25C
-     - schematic
      - 26.17 ps
-     - 26.09 ps
-     - 0.30 %
-     - 26.13 ps
-     - 36.4 / 26.2 ps
-   * - typ_1p20V_25C
-     - extracted
      - 25.67 ps
+     - 26.04 ps
+   * - typ_1p20V_25C
+     - Fall
+     - 26.09 ps
      - 25.66 ps
+     - 26.05 ps
+   * - typ_1p20V_25C
+     - Mismatch
+     - 0.30 %
      - 0.01 %
+     - 0.05 %
+   * - typ_1p20V_25C
+     - LSB
+     - 26.13 ps
      - 25.66 ps
+     - 26.04 ps
+   * - typ_1p20V_25C
+     - Slew rise / fall
+     - 36.4 / 26.2 ps
      - 35.9 / 26.5 ps
+     - 36.4 / 27.0 ps
    * - slow_1p08V_125C
-     - schematic
+     - Rise
      - 41.02 ps
-     - 41.17 ps
-     - 0.37 %
-     - 41.10 ps
-     - 52.4 / 40.7 ps
-   * - slow_1p08V_125C
-     - extracted
      - 40.92 ps
+     - 41.31 ps
+   * - slow_1p08V_125C
+     - Fall
+     - 41.17 ps
      - 41.28 ps
+     - 41.68 ps
+   * - slow_1p08V_125C
+     - Mismatch
+     - 0.37 %
      - 0.89 %
+     - 0.89 %
+   * - slow_1p08V_125C
+     - LSB
      - 41.10 ps
+     - 41.10 ps
+     - 41.50 ps
+   * - slow_1p08V_125C
+     - Slew rise / fall
+     - 52.4 / 40.7 ps
      - 52.6 / 41.7 ps
+     - 53.1 / 42.2 ps
 
-Extraction moves the LSB by less than 0.5 ps and leaves the mismatch under 0.9% at both corners,
-well inside the 5% limit and the 2% stretch goal. The width stays as sized.
+The resistance slows both edges alike, by 0.37 to 0.40 ps at both corners. It raises the LSB by
+0.38 ps (1.5%) at typ and 0.40 ps (1.0%) at slow, and leaves the mismatch at 0.05% and 0.89%. On
+either netlist extraction moves the LSB by less than 0.5 ps from the schematic and leaves the
+mismatch under 0.9% at both corners, well inside the 5% limit and the 2% stretch goal. The RC LSB
+at typ is 3.96 ps (13%) below the 30 ps stretch goal. The width stays as sized.
 
-The extracted cell is no slower than the schematic. The kit's MOS models take pre_layout = 1 by
-default, which adds an allowance for the layout's capacitance, and the schematic rows carry it. The
-extracted netlist sets pre_layout = 0 and gives the drawn diffusion and wiring instead. The run's
-second view, the schematic with pre_layout = 0 on every device, puts the cell at an LSB of 19.41 ps
-at typ and 30.90 ps at slow without the allowance. The allowance thus adds 6.72 ps to the typ LSB,
-where the drawn diffusion and wiring add 6.25 ps. At slow both add 10.2 ps. That view carries no
-layout capacitance at all, so it serves only to measure the allowance.
+The C-only cell is no slower than the schematic, and the RC cell's LSB exceeds the schematic's only
+at slow, by 0.40 ps. The kit's MOS models take pre_layout = 1 by default, which adds an allowance
+for the layout's capacitance, and the schematic rows carry it. The extracted netlists set
+pre_layout = 0 and give the drawn diffusion and wiring instead. The second view of both runs, the
+schematic with pre_layout = 0 on every device, puts the cell at an LSB of 19.41 ps at typ and
+30.90 ps at slow without the allowance. The allowance thus adds 6.72 ps to the typ LSB, where the
+drawn diffusion and wiring add 6.25 ps, or 6.63 ps with their resistance. At slow the allowance and
+the drawn capacitance both add 10.2 ps, and the resistance brings the drawn figure to 10.6 ps. That
+view carries no layout capacitance at all, so it serves only to measure the allowance.
 
 The locked pass marks (``delay_match``, ``tdc_lsb_*``) still come from signoff's own benches, which
-are not written yet. The figures here are this note's bench on signoff's netlist, not those marks,
-and the tap wire is still the 1.0 fF estimate, not the routed line.
+are not written yet. The figures here are this note's bench on the netlists of ``signoff
+extract``, not those marks, and the tap wire is still the 1.0 fF estimate, not the routed line.
+
+Second calculation
+------------------
+
+Two kinds of figure for this cell are not simulated again by signoff: the switching threshold and
+the Liberty delay tables. Each is compared with a second calculation at both corners by one run,
+**python -m sprit.sizing --second, 2026-12-20** (15 s with two ngspice processes, with decks, logs,
+``summary.txt`` and ``results.json`` under ``build/second/``). The run starts ``signoff sim
+signoff/sprit.toml delay drv8 --out build/second/signoff -j 2`` itself and reads the bench figures
+from each run's ``run.log``. It exits non-zero when a comparison is outside its tolerance, and it
+stops with a message when a file, a figure or a simulation is missing. The same run checks
+sprit_clkdrv_8 ("sprit_clkdrv_8 sizing", section "Second calculation"). Differences are (first -
+second) / second, and the margin is the tolerance less the absolute difference.
+
+*Switching threshold.* The hand V_M is the saturation-current balance of "Hand estimate", with the
+device fits of this run and the released widths from ``sprit.library`` (2.22 um nMOS, 3.18 um
+pMOS). The second figure is V_M from a DC transfer curve of the unloaded extracted cell
+(``build/extracted/sprit_tdc_delay.spice``, written by ``signoff extract`` with resistance and
+capacitance). The tolerance is 3%, because the fit is taken around V_M and should land within 1%,
+while a factor of 2 in the width ratio moves V_M by 5% to 7%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_M, hand
+     - V_M, extracted DC curve
+     - Difference
+     - Margin (tolerance 3%)
+   * - typ_1p20V_25C
+     - 0.598 V
+     - 0.603 V
+     - -0.85 %
+     - 2.15 %
+   * - slow_1p08V_125C
+     - 0.537 V
+     - 0.543 V
+     - -0.96 %
+     - 2.04 %
+
+The extracted curve gives the same V_M as the schematic ("Switching threshold of the chosen cell")
+to the millivolt, as expected for a DC figure. The test ``test_what_each_comparison_catches`` in
+``tests/test_sizing.py`` puts one wrong input into the comparison, with this run's typical figures.
+A pMOS width twice the released one moves the hand V_M by +5.3%, half the width by -6.8%, and
+exchanged nMOS and pMOS fits by +6.1%, so each fails. A fault that moves both figures alike, such
+as a wrong model section in both runs, would pass. The comparison says nothing about delay.
+
+*Liberty tables.* The second figures are ``rise_ps`` and ``fall_ps`` of signoff's delay bench
+(``benches/delay.sp``, the fifth cell of a line of ten, each output loaded by ``cdpin`` and
+``cwire``). The first figures are ``cell_rise`` and ``cell_fall`` of sprit_tdc_delay in
+``views/lib/sprit_<corner>.lib``, interpolated bilinearly at the bench's own input edge and load.
+The output rises on the falling input, so ``cell_rise`` is read at ``input_fall_ps`` and
+``cell_fall`` at ``input_rise_ps``. The load is pin A's ``capacitance`` from the same Liberty (the
+next cell's input) plus ``cdpin`` (1.5 fF) and ``cwire`` (1.61 fF), both read from the deck. The
+run fails if either is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Input edge, bench
+     - Load
+     - Liberty
+     - Bench
+     - Difference
+     - Margin (tolerance 10%)
+   * - typ_1p20V_25C
+     - Rise
+     - 28.03 ps (falling)
+     - 11.75 fF
+     - 28.74 ps
+     - 27.02 ps
+     - +6.34 %
+     - 3.66 %
+   * - typ_1p20V_25C
+     - Fall
+     - 37.55 ps (rising)
+     - 11.75 fF
+     - 28.09 ps
+     - 27.02 ps
+     - +3.97 %
+     - 6.03 %
+   * - slow_1p08V_125C
+     - Rise
+     - 43.94 ps (falling)
+     - 11.40 fF
+     - 45.04 ps
+     - 42.90 ps
+     - +5.01 %
+     - 4.99 %
+   * - slow_1p08V_125C
+     - Fall
+     - 55.00 ps (rising)
+     - 11.40 fF
+     - 43.98 ps
+     - 43.26 ps
+     - +1.67 %
+     - 8.33 %
+
+Both figures come from signoff extract's netlist of the cell and the same models, but not from the
+same circuit. The Liberty was characterised with a straight ramp into a fixed capacitor, and its
+pin capacitance is the charge of a whole input edge, including the charge drawn while the cell's
+own output switches. In the bench the cell is driven by the previous cell's edge and loaded by the
+next cell's gate, whose output switches mostly after the measured cell's 50% point. The Liberty
+reads 1.7% to 6.3% slower than the bench at all four points, so a tolerance of a few percent would
+fail the released tables. The run does not separate the two causes. The tolerance is 10%, which the
+faults below still exceed.
+
+The same test shows what the comparison catches at the typical corner. Reading each table at the
+other input edge moves the rise by +17.4%, and exchanging ``cell_rise`` and ``cell_fall`` moves the
+fall by +17.4%. Leaving pin A's capacitance out of the load moves both edges by -25% to -28%. Each
+of these fails, as would a factor of 2 in the Liberty's delays or units. Exchanging the bench's own
+rise and fall is not caught (+6.4% and +4.0%), because the cell is balanced, and the test lists it
+as a miss. An error in ``cdpin`` or ``cwire`` is not caught either, because the bench and the
+lookup read the same values. Each table is checked at one point, between its 20 ps and 100 ps slews and
+its 9.65 fF and 17 fF loads, so the rest of the 7 by 7 tables rests on the characteriser alone.
