@@ -18,12 +18,12 @@ Ports are listed in the order of the cell's subcircuit line, which the LEF follo
      - Y = !A, rise and fall delay matched into the tap load
      - A Y VDD VSS
      - DelayElement
-     - drawn, clean in drc, lvs, abutment and lef
+     - drawn, clean in drc, lvs, abutment and lef; characterised at both corners (largest load 30 fF)
    * - sprit_clkdrv_8
      - X = A, two stages, final stage 8x
      - A X VDD VSS
      - TaperedDriver
-     - drawn, clean in drc, lvs, abutment and lef
+     - drawn, clean in drc, lvs, abutment and lef; characterised at both corners (largest load 120 fF)
    * - sprit_dco_stage
      - Y = !A, current-starved, speed set by T0..T3
      - A T0 T1 T2 T3 Y VBN VBP VDD VSS

@@ -65,8 +65,10 @@ drivers and the whole demonstrator, 7 datasheets and the report.
      - medium
      - Ratio bound 1.05 with 1.0 as a stretch row, and a binding 2% rise-fall balance for the clock
        driver.
-     - Sized for balance in ``doc/sizing/sprit_clkdrv_8.rst`` (pre-layout). The drv8 bench on the
-       extracted netlists comes with the characteriser (step 2). Pending as ``sprit:spec:drv8_*``.
+     - Sized for balance in ``doc/sizing/sprit_clkdrv_8.rst``. The drv8 bench (``benches/drv8.sp``)
+       on the extracted netlists meets ``drv8_rise``, ``drv8_fall``, ``drv8_cin`` and ``drv8_skew``
+       at both corners in ``make check``; the stretch row ``drv8_fall_stretch`` is missed (1.019 at
+       typ).
    * - 7
      - A NAND start stage with EN in the pull-down stack misses the stage by up to 31% at slow.
      - medium
@@ -83,14 +85,20 @@ drivers and the whole demonstrator, 7 datasheets and the report.
      - medium
      - Every build step writes under ``build/``; ``[[rebuilt]]`` compares ``views/`` with
        ``build/views/``.
-     - The ``[[rebuilt]]`` entry for ``views/lef/sprit.lef`` and the clean ``git status`` at the end
-       of ``make check``. Liberty and Verilog entries follow with the characteriser (step 2).
+     - The ``[[rebuilt]]`` entries for ``views/lef/sprit.lef``, ``views/lib/*.lib`` and
+       ``views/verilog/sprit.v`` against ``build/views``, signoff's models checks reading the
+       committed ``views/lib`` (the halved-table fault reaches the arcs check through it), and the
+       clean ``git status`` at the end of ``make check``.
    * - 10
      - About 4,000 transient runs with a 1 ps step take 109 minutes on 2 cores, with no step control
        in the plan.
      - medium
      - Step control by counts, and each table logs its time points and wall time.
-     - Not built yet. The characteriser's run log in CI (step 2).
+     - ``python -m sprit.characterise`` (``doc/characterisation.rst``): maximum step a twentieth of
+       each run's input slew, 800 such steps a run, a run that has not settled fails
+       (``test_window_too_short_for_the_output_fails``,
+       ``test_output_just_short_of_settled_fails_with_the_deck``). Its table log is printed by
+       ``make lib`` in CI. Two cells at two corners took 67 s on 2 cores.
 
 After the first landing
 -----------------------
@@ -137,8 +145,11 @@ number.
        read 1.0 to 1.5% fast, and a dropped drain contact passed every check in a mutation draw.
      - medium
      - ``parasitics = "rc"`` for every cell and the demonstrator.
-     - Not done yet. The characteriser (step 2) sets RC extraction and reruns the sizing notes on
-       the RC netlists. The dropped contact is not caught by any bound even then, so it stands in
+     - ``parasitics = "rc"`` in ``signoff/sprit.toml`` for every cell; the characteriser and the
+       delay and drv8 benches read the RC netlists, and both sizing notes give C-only and RC figures
+       side by side (section "After extraction"). The demonstrator is not yet a cell of its own in
+       signoff, so its RC extraction comes with the dco bench (step 3). The dropped contact is still
+       not caught with RC (its re-simulated delays moved by 0.04 ps at most), so it stands in
        ``signoff/pending`` as ``review:mutation:drain_contact``, with what would catch it.
    * - 14
      - The first tune row divided the longest period after a step by the longer settled period. A
@@ -166,7 +177,10 @@ number.
      - A budget table with a tune line, the tune steps chained in one transient a corner, and each
        landing timing what it adds on 2 cores and cutting run counts, never the design or a limit.
      - The CI step times in each closing note, from the characteriser (step 2) on, and CI's
-       60-minute limit.
+       60-minute limit. The characteriser sets one ngspice thread through each run's
+       ``.spiceinit``, because ngspice starts two OpenMP threads otherwise. With two such processes
+       on 2 cores the characterisation had not finished after 10 minutes, against 67 s with one
+       thread each.
    * - 17
      - The sampler bench placed one STOP edge for two taps that change one LSB apart, so a correct
        flip-flop could fail a sampler row or leave one setup time untested.

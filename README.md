@@ -13,22 +13,26 @@ Two commands do all set-up on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment `.venv`, draws every cell (`build/gds`, `build/views/lef`) and places and routes the demonstrator (`build/demo`) |
+| `make` | creates the virtual environment `.venv`, draws every cell (`build/gds`, `build/views/lef`), characterises it (`build/views/lib`, `build/views/verilog`) and places and routes the demonstrator (`build/demo`) |
 | `make check` | everything `make` does, then `signoff run signoff/sprit.toml` whole, then pytest, then fails if the build left any file that git sees |
 
 `klayout -e -rm sprit/klayout_macro.py` opens KLayout with the PCell library "Sprit"
-(DelayElement, TaperedDriver) loaded. `make views` copies the rebuilt views over `views/` after a green run; commit them with the change
-that moved them. `.ci/run` installs what is missing and runs `make check`. `python -m sprit.cdlcheck` compares
+(DelayElement, TaperedDriver) loaded. `make lib` runs the characteriser, `python -m sprit.characterise`:
+`signoff extract` of every cell with resistance and capacitance, then ngspice at the two locked corners,
+then Liberty and Verilog under `build/views` (method in `doc/characterisation.rst`). `make views` copies
+the rebuilt LEF, Liberty and Verilog over `views/` after a green run; commit them with the change
+that moved them. The flow reads the committed typical Liberty. `.ci/run` installs what is missing and runs `make check`. `python -m sprit.cdlcheck` compares
 every device of each CDL with the stage sizes of its PCell (fingers, total width, length); pytest runs it.
 
 ## Tools
 
 The project needs the machine's tools on PATH: `signoff`, OpenROAD with OpenROAD-flow-scripts in
 `$FLOW_HOME`, KLayout, Magic, Netgen, ngspice and Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`.
-Python packages (klayout, numpy, pytest) are installed into `.venv` by the Makefile.
+Python packages (klayout, numpy, liberty-parser, pytest) are installed into `.venv` by the Makefile.
 
 `signoff` is the project's sign-off: it judges DRC, abutment, LVS, extraction, LEF, originality,
-the routed block, the models and the specification rows. Only its last line `SIGNOFF PASS` is
+the routed block, the models (logic, Liberty, arcs), the rebuilt views, the faults and the
+specification rows. Only its last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which also
 lists every cell, fault and row of the release not built yet.
 
@@ -40,3 +44,22 @@ Areas are signoff's `CELL.area_um2` figures from `make check`.
 |---|---|---|---|
 | sprit_tdc_delay | 9.07 | sg13g2_inv_1 | 5.44 |
 | sprit_clkdrv_8 | 25.40 | sg13g2_buf_8 | 23.59 |
+
+The characterisation of both cells at both corners took 67 s on 2 cores (`taskset -c 0,1 python -m
+sprit.characterise`, extraction included, 2026-12-20): 392 transient runs in 8 tables. At the
+measured 0.15 to 0.5 s a run, the ten cells' 4,000 or so runs would take 11 to 17 minutes on 2
+cores, against a budget of 18.
+
+| bench | figure | typ_1p20V_25C | slow_1p08V_125C | limit |
+|---|---|---|---|---|
+| delay | mismatch_pct | 0.02 % | 0.85 % | at most 5 % |
+| drv8 | rise_ratio | 0.969 | 0.965 | at most 1.05 |
+| drv8 | fall_ratio | 1.019 | 1.011 | at most 1.05 |
+| drv8 | cin_ratio | 0.922 | 0.921 | at most 1.0 |
+| drv8 | skew_pct | 0.59 % | 0.21 % | at most 2 % |
+
+Bench figures are from `signoff sim signoff/sprit.toml delay drv8` on 2026-12-20, the same as in
+`make check`. The drv8 bench extracts sg13g2_buf_8 without resistance, since `parasitics` reaches
+only the library's own cells, so its ratios lean against sprit_clkdrv_8 by about 1.2%; with buf_8
+in RC too the ratios are 0.957 and 1.005 at typ ("sprit_clkdrv_8 sizing", section "After
+extraction"). The stretch row drv8_fall_stretch (at most 1.0) is missed.
