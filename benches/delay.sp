@@ -1,4 +1,5 @@
 * sprit_tdc_delay in a line with its tap load
+* One transient a corner: 6 s for both corners with signoff sim -j 2 on this machine, 2026-12-20.
 
 .param slew=40p               $ input ramp, 10% to 90%
 .param ramp={slew/0.8}

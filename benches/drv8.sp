@@ -1,4 +1,5 @@
 * sprit_clkdrv_8 against sg13g2_buf_8 into 100 fF
+* One transient a corner: 8 s for both corners with signoff sim -j 2 on this machine, 2026-12-20.
 
 .param slew=40p               $ input ramp, 10% to 90%
 .param ramp={slew/0.8}

@@ -45,10 +45,12 @@ Areas are signoff's `CELL.area_um2` figures from `make check`.
 | sprit_tdc_delay | 9.07 | sg13g2_inv_1 | 5.44 |
 | sprit_clkdrv_8 | 25.40 | sg13g2_buf_8 | 23.59 |
 
-The characterisation of both cells at both corners took 67 s on 2 cores (`taskset -c 0,1 python -m
-sprit.characterise`, extraction included, 2026-12-20): 392 transient runs in 8 tables. At the
-measured 0.15 to 0.5 s a run, the ten cells' 4,000 or so runs would take 11 to 17 minutes on 2
-cores, against a budget of 18.
+| characterisation (`make lib`) | figure |
+|---|---|
+| both cells at both corners on 2 cores, extraction included | 67 s (`taskset -c 0,1 python -m sprit.characterise`, 2026-12-20) |
+| transient runs | 392, in 8 tables of 49 |
+| time a run | 0.15 s (sprit_tdc_delay) to 0.5 s (sprit_clkdrv_8) |
+| all ten cells, about 4,000 runs, on 2 cores (projected) | 11 to 17 minutes, against a budget of 18 |
 
 | bench | figure | typ_1p20V_25C | slow_1p08V_125C | limit |
 |---|---|---|---|---|
