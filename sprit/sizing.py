@@ -669,23 +669,6 @@ def liberty_units(lib, path):
             raise SimError(f"{path}: {key} is {got}, not {value}")
 
 
-def liberty_table(lib, path, cell, pin, related, kind):
-    """(slews in s, loads in F, values in s) of one delay table."""
-    try:
-        timings = [t for t in lib.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
-                   if t["related_pin"] == related]
-        if len(timings) != 1:
-            raise SimError(f"{path}: {cell}/{pin}: {len(timings)} timing groups related to {related}")
-        group = timings[0].get_group(kind)
-        x, y, v = (np.asarray(group.get_array(a), float) for a in ("index_1", "index_2", "values"))
-    except (AssertionError, IndexError, KeyError, TypeError, ValueError) as e:
-        raise SimError(f"{path}: {cell}/{pin} {kind}: no readable table ({e})") from None
-    x, y = x.ravel(), y.ravel()
-    if v.shape != (len(x), len(y)) or not (np.diff(x) > 0).all() or not (np.diff(y) > 0).all():
-        raise SimError(f"{path}: {cell}/{pin} {kind}: garbled table")
-    return x * liberty.NS, y * liberty.PF, v * liberty.NS
-
-
 def pin_capacitance(lib, path, cell, pin):
     try:
         value = lib.get_group("cell", cell).get_group("pin", pin)["capacitance"]
@@ -773,7 +756,7 @@ def second(command):
         pin = detail["pin"][c] = pin_capacitance(lib, libs[c], "sprit_tdc_delay", "A")
         load = detail["load"][c] = pin + tap["cdpin"] + tap["cwire"]
         for e in ("rise", "fall"):
-            table = liberty_table(lib, libs[c], "sprit_tdc_delay", "Y", "A", f"cell_{e}")
+            table = liberty.delay_table(lib, "sprit_tdc_delay", "Y", "A", f"cell_{e}", libs[c])
             edge = detail["edges"][c][e] = bench["delay"][c][INPUT_EDGE[e]] * 1e-12
             rows.append(compare("lib", c, e, bilinear(*table, edge, load), bench["delay"][c][f"{e}_ps"] * 1e-12,
                                 LIB_TOL))

@@ -306,12 +306,12 @@ def test_liberty_table_and_pin_capacitance_are_read_in_seconds_and_farads(tmp_pa
     (tmp_path / "case.lib").write_text(LIBERTY)
     lib = S.liberty.read(tmp_path / "case.lib")
     S.liberty_units(lib, "case.lib")
-    x, y, v = S.liberty_table(lib, "case.lib", "sprit_tdc_delay", "Y", "A", "cell_rise")
+    x, y, v = S.liberty.delay_table(lib, "sprit_tdc_delay", "Y", "A", "cell_rise", "case.lib")
     assert x == pytest.approx([1e-11, 2e-11, 5e-11]) and y == pytest.approx([1e-15, 3e-15])
     assert v[2][1] == pytest.approx(10e-9)
     assert S.pin_capacitance(lib, "case.lib", "sprit_tdc_delay", "A") == pytest.approx(8.6e-15)
     with pytest.raises(S.SimError, match="cell_fall"):
-        S.liberty_table(lib, "case.lib", "sprit_tdc_delay", "Y", "A", "cell_fall")
+        S.liberty.delay_table(lib, "sprit_tdc_delay", "Y", "A", "cell_fall", "case.lib")
 
 
 @pytest.mark.parametrize("old, new", [('"1ns"', '"1ps"'), ("(1, pf)", "(1, ff)"),
@@ -369,7 +369,7 @@ def lib_case(wrong):
     path = Path(__file__).parent.parent / "views" / "lib" / "sprit_typ_1p20V_25C.lib"
     lib = S.liberty.read(path)
     pin = S.pin_capacitance(lib, path, "sprit_tdc_delay", "A")
-    tables = {e: S.liberty_table(lib, path, "sprit_tdc_delay", "Y", "A", f"cell_{e}") for e in ("rise", "fall")}
+    tables = {e: S.liberty.delay_table(lib, "sprit_tdc_delay", "Y", "A", f"cell_{e}", path) for e in ("rise", "fall")}
     rows = []
     for e in ("rise", "fall"):
         table = tables[OTHER[e]] if wrong == "cell_rise and cell_fall exchanged" else tables[e]

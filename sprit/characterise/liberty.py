@@ -157,13 +157,28 @@ def read(path):
         raise SimError(f"{path}: unreadable Liberty ({e})") from None
 
 
+def delay_table(lib, cell, pin, related, kind, where=""):
+    """(slews in s, loads in F, values in s) of one delay or transition table; where names the file in errors."""
+    name = f"{where}: {cell}/{pin} {kind}" if where else f"{cell}/{pin} {kind}"
+    try:
+        timings = [t for t in lib.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
+                   if t["related_pin"] == related]
+        if len(timings) != 1:
+            raise SimError(f"{name}: {len(timings)} timing groups related to {related}")
+        group = timings[0].get_group(kind)
+        x, y, v = (np.asarray(group.get_array(a), float) for a in ("index_1", "index_2", "values"))
+    except (AssertionError, IndexError, KeyError, TypeError, ValueError) as e:
+        raise SimError(f"{name}: no readable table ({e})") from None
+    x, y = x.ravel(), y.ravel()
+    if v.shape != (len(x), len(y)) or not (np.diff(x) > 0).all() or not (np.diff(y) > 0).all():
+        raise SimError(f"{name}: garbled table")
+    return x * NS, y * PF, v * NS
+
+
 def timing_value(lib, cell, pin, related, kind, point):
     """One entry of a cell's delay table, in ns, at (slew index, load index)."""
+    values = delay_table(lib, cell, pin, related, kind)[2]
     try:
-        group = lib.get_group("cell", cell).get_group("pin", pin)
-        timings = [t for t in group.get_groups("timing") if t["related_pin"] == related]
-        if len(timings) != 1:
-            raise SimError(f"{cell}/{pin}: {len(timings)} timing groups related to {related}")
-        return float(timings[0].get_group(kind).get_array("values")[point])
-    except (AssertionError, IndexError, KeyError, TypeError) as e:
-        raise SimError(f"{cell}/{pin} {kind}: no such table entry ({e})") from None
+        return float(values[point]) / NS
+    except IndexError:
+        raise SimError(f"{cell}/{pin} {kind}: no entry {point}") from None
