@@ -12,10 +12,11 @@ YOSYS_EXE ?= $(shell command -v yosys)
 
 SPRIT_LEF ?= $(BUILD)/views/lef/sprit.lef
 SPRIT_LIB ?= $(ROOT)/views/lib/sprit_typ_1p20V_25C.lib
-SPRIT_GDS ?= $(BUILD)/gds/sprit_tdc_delay.gds $(BUILD)/gds/sprit_clkdrv_8.gds
+SPRIT_CELLS := sprit_tdc_delay sprit_clkdrv_8 sprit_dco_stage sprit_dco_start sprit_dco_bias
+SPRIT_GDS ?= $(foreach cell,$(SPRIT_CELLS),$(BUILD)/gds/$(cell).gds)
 
 SOURCES := $(addprefix $(DEMO_DIR)/,sprit_demo.v config.mk constraint.sdc \
-	dont_touch.tcl make_tracks.tcl place_taps.tcl cts_skip.tcl)
+	dont_touch.tcl make_tracks.tcl pdn.tcl place.tcl place_taps.tcl place_dco.tcl cts_skip.tcl)
 RESULTS := $(WORK)/results/ihp-sg13g2/sprit_demo/base
 
 FLOW = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(DEMO_DIR)/config.mk \

@@ -1,5 +1,6 @@
-// Sixteen-stage delay line sampled by kit flip-flops on the driven STOP clock.
-module sprit_demo (START, STOP, Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, Q8, Q9, Q10, Q11, Q12, Q13, Q14, Q15);
+// Seven-stage DCO with its bias, a kit reference ring, and a sixteen-stage delay line sampled by kit flip-flops.
+module sprit_demo (START, STOP, Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, Q8, Q9, Q10, Q11, Q12, Q13, Q14, Q15,
+                   EN, T0, T1, T2, T3, DCO_OUT, REF_EN, REF_OUT);
   input START;
   input STOP;
   output Q0;
@@ -18,10 +19,42 @@ module sprit_demo (START, STOP, Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, Q8, Q9, Q10, Q11
   output Q13;
   output Q14;
   output Q15;
+  input EN;
+  input T0;
+  input T1;
+  input T2;
+  input T3;
+  output DCO_OUT;
+  input REF_EN;
+  output REF_OUT;
 
+  wire vbn, vbp;
+  wire ring_0, ring_1, ring_2, ring_3, ring_4, ring_5, ring_6;
+  wire ref_0, ref_1, ref_2, ref_3, ref_4, ref_5, ref_6;
   wire stop_clock;
   wire reset_high;
   wire tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9, tap_10, tap_11, tap_12, tap_13, tap_14, tap_15;
+
+  // DCO
+  sprit_dco_bias dco_bias (.T0(T0), .T1(T1), .T2(T2), .T3(T3), .VBN(vbn), .VBP(vbp));
+  sprit_dco_start dco_0 (.A(ring_6), .EN(EN), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_0), .VBN(vbn), .VBP(vbp));
+  sprit_dco_stage dco_1 (.A(ring_0), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_1), .VBN(vbn), .VBP(vbp));
+  sprit_dco_stage dco_2 (.A(ring_1), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_2), .VBN(vbn), .VBP(vbp));
+  sprit_dco_stage dco_3 (.A(ring_2), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_3), .VBN(vbn), .VBP(vbp));
+  sprit_dco_stage dco_4 (.A(ring_3), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_4), .VBN(vbn), .VBP(vbp));
+  sprit_dco_stage dco_5 (.A(ring_4), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_5), .VBN(vbn), .VBP(vbp));
+  sprit_dco_stage dco_6 (.A(ring_5), .T0(T0), .T1(T1), .T2(T2), .T3(T3), .Y(ring_6), .VBN(vbn), .VBP(vbp));
+  sg13g2_buf_2 dco_tap (.A(ring_6), .X(DCO_OUT));
+
+  // reference ring
+  sg13g2_nand2_1 ref_0_gate (.A(ref_6), .B(REF_EN), .Y(ref_0));
+  sg13g2_inv_1 ref_1_gate (.A(ref_0), .Y(ref_1));
+  sg13g2_inv_1 ref_2_gate (.A(ref_1), .Y(ref_2));
+  sg13g2_inv_1 ref_3_gate (.A(ref_2), .Y(ref_3));
+  sg13g2_inv_1 ref_4_gate (.A(ref_3), .Y(ref_4));
+  sg13g2_inv_1 ref_5_gate (.A(ref_4), .Y(ref_5));
+  sg13g2_inv_1 ref_6_gate (.A(ref_5), .Y(ref_6));
+  sg13g2_buf_2 ref_tap (.A(ref_6), .X(REF_OUT));
 
   // delay line
   sprit_tdc_delay delay_0 (.A(START), .Y(tap_0));

@@ -28,17 +28,18 @@ Ports are listed in the order of the cell's subcircuit line, which the LEF follo
      - Y = !A, current-starved, speed set by T0..T3
      - A T0 T1 T2 T3 Y VBN VBP VDD VSS
      - DelayStage
-     - not built
+     - drawn (30.72 um), clean in drc, abutment, lvs, pex, lef and original; not characterised yet
    * - sprit_dco_start
      - Y = !(A & EN), starved like a stage
      - A EN T0 T1 T2 T3 Y VBN VBP VDD VSS
      - DelayStage (start)
-     - not built
+     - drawn (40.80 um), clean in drc, abutment, lvs, pex, lef and original; not characterised yet
    * - sprit_dco_bias
      - replica bias for the starved stages
      - T0 T1 T2 T3 VBN VBP VDD VSS
      - ReplicaBias
-     - not built
+     - drawn (192.0 um), clean in drc, abutment, lvs, pex, lef and original; no logic, the bias
+       bench stands in
    * - sprit_pfd, sprit_tdc_dff, sprit_tdc_end, sprit_clkdrv_4, sprit_clkdrv_16
      - see the plan's cell table
      -
@@ -62,6 +63,31 @@ A chain of ``stages`` inverters whose last stage has ``strength`` times sg13g2_i
 ``fingers`` fingers. Each stage is ``taper`` times weaker than the one it drives, and ``pn_ratio``
 gives the pMOS to nMOS width of each stage, so rise and fall can be balanced. An even stage count
 gives X = A. The sizing of sprit_clkdrv_8 is in ``doc/sizing/sprit_clkdrv_8.rst``.
+
+DelayStage
+----------
+
+A current-starved inverter with a 2x core (``core_nmos``, ``core_pmos`` in ``core_fingers``), a
+base leg and ``bits`` unit legs on each side (``leg_nmos``, ``leg_pmos`` in ``leg_fingers``), and
+per bit a local inverter, transmission gates from VBN and VBP to the leg gates, and clamps to the
+rails. The base pull-down leg sits behind a transmission gate in both variants. With ``start`` the
+cell takes EN, which gates every pull-down leg and turns on the pMOS from Y to VDD; without it that
+pMOS is drawn with its gate on VDD. The core, the legs, the pMOS on Y and the base switch sit at the
+same offsets in both variants, so the A to Y path is the same layout. Metal2 besides the two bias
+pins is used for short straps across the bit slices and for the VBN, VBP, gnb and EN lanes, which
+Metal1 cannot carry past the core's columns; the LEF declares them as obstructions. The schematics
+are written by ``python -m sprit.schematic`` from ``sprit/library.py``, and the sizing is in
+``doc/sizing/sprit_dco_stage.rst``.
+
+ReplicaBias
+-----------
+
+A reference of ``bits`` + 1 rppd units (``res_width`` by ``res_length``, each drawn as two straight
+pieces in series) into a diode-connected replica of one stage's pull-down network at VBN, the four
+switched units fed from VDD by pMOS switches; a second branch sets VBP so that its pull-up replica
+carries the same current; MOS decoupling of ``decap_nmos`` on VBN and ``decap_pmos`` on VBP at a
+gate length of ``decap_length``. The long nets run on horizontal Metal2 straps between the two bias
+pin tracks, declared in the LEF as obstructions. The sizing is in ``doc/sizing/sprit_dco_bias.rst``.
 
 Requirements on the DCO cells
 -----------------------------

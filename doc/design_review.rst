@@ -41,8 +41,12 @@ drivers and the whole demonstrator, 7 datasheets and the report.
      - high
      - Two devices per side, each leg's gate switched between VBN and VSS (VBP and VDD); fmax limits
        per corner.
-     - Not built yet. Stage bench and dco rows with the DCO cells (step 3). Pending as
-       ``release:cell:sprit_dco_stage`` and ``sprit:spec:dco_*``.
+     - Built: ``sprit_dco_stage`` has one starving device a side, the leg gates switched by
+       transmission gates (``cells/sprit_dco_stage.cdl``). The stage bench on the extracted cells
+       gives 51 ps a stage at code 4 and 151 ps at code 0 at typ (``signoff sim signoff/sprit.toml
+       stage``). The dco rows need the dco bench on the extracted block, which is too slow for CI
+       (finding 16), so they stand pending as ``sprit:spec:dco_*`` with the figures of one run
+       outside CI.
    * - 4
      - The flow's ``remove_buffers`` deletes buffer-function cells and the resizer swaps cells for
        kit cells of the same function.
@@ -73,13 +77,18 @@ drivers and the whole demonstrator, 7 datasheets and the report.
      - A NAND start stage with EN in the pull-down stack misses the stage by up to 31% at slow.
      - medium
      - EN acts on the leg gates and on a pMOS from Y to VDD; every stage carries the same pMOS, off.
-     - Not built yet. ``start_match`` with the stage bench (step 3).
+     - ``sprit_dco_start`` is the same PCell with EN on the leg gates and on the pMOS from Y to
+       VDD; the base pull-down leg sits behind a transmission gate in both cells, because the bare
+       base gate made the stage 13% slower than the start before layout. ``start_match`` is met by
+       the stage bench in ``make check`` (0.39% at typ, 0.44% at slow, worst code).
    * - 8
      - EN = 0 in the bias cell turned off the start stage's pull-up as well, so ring nodes sat at
        mid-rail levels held by leakage.
      - medium
      - The bias cell has no enable; the ring is stopped by the start stage alone.
-     - Not built yet. The dco bench starts every code from EN = 0 with each node at a rail (step 3).
+     - ``sprit_dco_bias`` has no enable (``cells/sprit_dco_bias.cdl``). The dco bench
+       (``benches/dco.sp``) starts every code from the operating point at EN = 0; it runs by
+       ``make demo-benches``, not in CI (finding 16).
    * - 9
      - The build wrote committed views in place, so ``[[rebuilt]]`` compared each file with itself.
      - medium
@@ -130,16 +139,23 @@ number.
      - A tune bench on the routed block steps the code 0 to 1, 1 to 0, 0 to 4, 4 to 0 and 3 to 4 in
        one chained transient a corner, and two locked rows bound it (finding 14). The bias drive and
        the decoupling on VBN and VBP are sized to them.
-     - Not built yet. The tune bench and the bias sizing with the DCO cells (step 3). Pending as
-       ``sprit:spec:dco_tune_wrong_way`` and ``sprit:spec:dco_tune_settle``.
+     - The bias cell carries 25 um (VBN) and 40 um (VBP) of MOS decoupling at 1 um, sized by
+       pre-layout tune runs (``doc/sizing/sprit_dco_bias.rst``: worst wrong-way period 0.09% at
+       typ and 0.01% at slow, settling within 3.7 ns). The tune bench (``benches/tune.sp``,
+       ``benches/tune.py``) exists but was not run on the extracted block in this landing (finding
+       16), so the rows stand pending as ``sprit:spec:dco_tune_wrong_way`` and
+       ``sprit:spec:dco_tune_settle``.
    * - 12
      - A replica bias with its reference fixed at one unit follows the code with its own legs, so
        the stage current barely moves (a range of 1.42 at typ, where the base leg alone gives 2.60).
      - high
      - The reference steps with the code, one unit for the base and one for each bit that is on, so
        VBN stays at one level and the legs alone set the current.
-     - Not built yet. The bias bench with ``bias_step_1`` to ``bias_step_4`` and the dco bench with
-       ``dco_range`` (step 3). Pending as ``sprit:spec:bias_step_*`` and ``sprit:spec:dco_range``.
+     - The reference of ``sprit_dco_bias`` has one rppd unit for the base and one switched unit
+       per bit. The bias bench on the extracted cell in ``make check`` meets ``bias_step_1`` to
+       ``bias_step_4`` (77% to 88% of the code 0 current per step) and ``bias_balance`` (3.6% at
+       slow); VBN stays within 0.630 V to 0.634 V over the codes at typ. ``dco_range`` stands
+       pending with the dco bench (finding 16).
    * - 13
      - Extraction with capacitance only leaves out contact and wire resistance. The first two cells
        read 1.0 to 1.5% fast, and a dropped drain contact passed every check in a mutation draw.
@@ -159,7 +175,10 @@ number.
      - ``dco_tune_wrong_way`` bounds the largest period beyond the old settled period in the wrong
        direction at 2% of the old period (0.5% as a stretch row), ``dco_tune_settle`` the settling
        time at 20 ns, and the tune bench prints the lowest VBN and the highest VBP.
-     - Not built yet. The tune bench (step 3). Pending as ``sprit:spec:dco_tune_wrong_way`` and
+     - ``benches/tune.py`` prints the wrong-way period, the settling time and the lowest VBN and
+       highest VBP of each step, with tests of a period just over and just under the old one and
+       of a train that never settles (``tests/test_tune_bench.py``). Not run on the extracted block
+       in this landing; pending as ``sprit:spec:dco_tune_wrong_way`` and
        ``sprit:spec:dco_tune_settle``.
    * - 15
      - The dead zone was the largest swept offset that failed, with no allowance for a static
@@ -180,7 +199,14 @@ number.
        60-minute limit. The characteriser sets one ngspice thread through each run's
        ``.spiceinit``, because ngspice starts two OpenMP threads otherwise. With two such processes
        on 2 cores the characterisation had not finished after 10 minutes, against 67 s with one
-       thread each.
+       thread each. The DCO landing found the budget broken in two places. One ngspice time point
+       of the RC-extracted block (1,349 devices, 11,677 resistors, 44,003 capacitors) takes about
+       0.3 s even with KLU, so the dco bench needs about an hour a corner and the tune bench about
+       35 minutes; both are kept out of ``signoff/sprit.toml`` and run by ``make demo-benches``.
+       On the extracted netlists one per-code table of the stage took 492 to 606 s on 2 cores,
+       because every deck holds the bias cell, so the 60 tables of the two stage cells (about 5.8
+       hours) are not in ``make lib`` yet (``doc/characterisation.rst``, section "Time"). Both stand
+       in ``signoff/pending``.
    * - 17
      - The sampler bench placed one STOP edge for two taps that change one LSB apart, so a correct
        flip-flop could fail a sampler row or leave one setup time untested.

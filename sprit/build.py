@@ -51,15 +51,20 @@ def directions(spec):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the released cells and write their GDS and LEF.")
+    parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells of sprit.library (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
     args = parser.parse_args()
+    unknown = [c for c in args.cells if c not in CELLS]
+    if unknown:
+        parser.error(f"not in sprit.library: {', '.join(unknown)}")
     out = pathlib.Path(args.out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "views" / "lef").mkdir(parents=True, exist_ok=True)
 
     pcells.library()
     macros = []
-    for name, spec in CELLS.items():
+    for name in args.cells:
+        spec = CELLS[name]
         layout, top = draw(name)
         write_if_changed(out / "gds" / f"{name}.gds", gds_bytes(layout))
         macros.append(lef.macro(top, spec["ports"], directions(spec)))

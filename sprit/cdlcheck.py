@@ -6,6 +6,7 @@ from pathlib import Path
 from sprit.library import CELLS
 from sprit.pcells.delay_element import delay_element_stages
 from sprit.pcells.tapered_driver import driver_stages
+from sprit.schematic.starved import GENERATORS, cdl as generated_cdl
 from sprit.sizing import SimError, number as spice_number
 
 CELL_DIR = Path("cells")
@@ -137,8 +138,24 @@ def figures(slot, dev):
     return [row for row in rows if row[1] != row[2]]
 
 
+def check_generated(name, cells=CELL_DIR):
+    """A CDL written by sprit.schematic must equal what the generator writes now."""
+    path = Path(cells) / f"{name}.cdl"
+    if not path.is_file():
+        raise CdlError(f"{path}: no CDL file")
+    committed, fresh = path.read_text().splitlines(), generated_cdl(name).splitlines()
+    for line, (old, new) in enumerate(zip(committed, fresh), 1):
+        if old != new:
+            return [f"{name} line {line}: CDL {old!r}, python -m sprit.schematic {new!r}"]
+    if len(committed) != len(fresh):
+        return [f"{name}: CDL has {len(committed)} lines, python -m sprit.schematic {len(fresh)}"]
+    return []
+
+
 def check(name, cells=CELL_DIR):
     """One message per difference between a cell's CDL and its PCell; raises if either can't be read."""
+    if CELLS[name]["pcell"] in GENERATORS:
+        return check_generated(name, cells)
     slots = expected(name)
     ports, devices = read(Path(cells) / f"{name}.cdl", name)
     problems = []
@@ -191,6 +208,8 @@ def main(argv=None):
         if problems:
             failed = True
             print("\n".join(problems))
+        elif CELLS[name]["pcell"] in GENERATORS:
+            print(f"{name}: CDL equals python -m sprit.schematic")
         else:
             print(f"{name}: {len(expected(name))} devices match {CELLS[name]['pcell']}")
     return 1 if failed else 0

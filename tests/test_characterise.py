@@ -1,12 +1,13 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sprit.characterise import liberty, spice, tables, verilog
+from sprit.characterise import __main__ as command, liberty, spice, tables, verilog
 from sprit.characterise.function import FunctionError, parse_function
 from sprit.characterise.function import verilog as verilog_expression
-from sprit.library import CELLS
+from sprit.library import CELLS, LEGAL_TUNE, TUNE_CODES
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sprit.limits.toml"
@@ -65,9 +66,10 @@ def test_maximum_load_at_or_near_the_minimum_raises(maximum):
         tables.loads(maximum)
 
 
-def test_every_released_cell_has_a_load_range():
+def test_every_released_cell_with_an_output_has_a_load_range():
     for spec in CELLS.values():
-        tables.loads(spec["max_load_ff"] * 1e-15)
+        if spec["outputs"]:
+            tables.loads(spec["max_load_ff"] * 1e-15)
 
 
 def test_arcs_of_inverter_buffer_nand_and_xor():
@@ -265,6 +267,159 @@ def test_window_too_short_for_the_output_fails(tmp_path, monkeypatch):
                               True, [1e-15, 1.5e-15])
     delays = result["tables"]["delay"]
     assert delays.shape == (1, 2) and 5e-12 < delays[0, 0] < delays[0, 1] < 50e-12
+
+
+# DCO CELLS
+
+STAGE, START, BIAS = (CELLS[c] for c in ("sprit_dco_stage", "sprit_dco_start", "sprit_dco_bias"))
+NAMES = ["!T0 & !T1 & !T2 & !T3", "T0 & !T1 & !T2 & !T3", "T0 & T1 & !T2 & !T3", "T0 & T1 & T2 & !T3",
+         "T0 & T1 & T2 & T3"]
+
+
+def code(state):
+    return tuple(int(state[p]) for p in tables.TUNE_PINS)
+
+
+def test_legal_codes_are_the_thermometer_codes():
+    assert tables.legal(STAGE) == LEGAL_TUNE and tables.legal(INVERTER) == "1"
+    assert sorted({code(s) for s in tables.legal_states(STAGE)}) == sorted(TUNE_CODES)
+    assert [len(tables.legal_states(spec)) for spec in (STAGE, START, BIAS)] == [10, 20, 5]
+
+
+def test_stage_has_one_arc_per_code_and_start_two():
+    assert [(a.related, a.inverting, a.when) for a in tables.arcs(STAGE)] == [("A", True, n) for n in NAMES]
+    assert [(a.related, a.when) for a in tables.arcs(START)] == (
+        [("A", f"EN & {n}") for n in NAMES] + [("EN", f"A & {n}") for n in NAMES])
+    assert all(a.inverting for a in tables.arcs(START)) and tables.arcs(BIAS) == []
+
+
+def held(deck):
+    """Every tune code that a deck applies: by its DC sources, and in each state that a leakage or pin deck sets."""
+    levels, codes = {}, set()
+    for line in deck.splitlines() + ["op"]:
+        found = re.fullmatch(r"(?:V|alter V|alterparam (lo|hi)_)(t\d)(?: t\d 0 | dc=|=)(\S+)", line, re.I)
+        if found:
+            levels[found[1] or "", found[2].upper()] = int(float(found[3]) > 0.6)
+        elif line in ("op", "reset"):
+            codes |= {tuple(levels[end, p] for p in tables.TUNE_PINS)
+                      for end in ("", "lo", "hi") if (end, "T0") in levels}
+    return codes
+
+
+def test_no_deck_sets_an_illegal_code():
+    subckt, seen = ".subckt x\n.ends\n", set()
+    for cell, spec in (("sprit_dco_stage", STAGE), ("sprit_dco_start", START), ("sprit_dco_bias", BIAS)):
+        cell_arcs = tables.arcs(spec)
+        decks = [tables.table_deck(cell, spec, subckt, TYP, arc, True, [1e-15, 2e-15]) for arc in cell_arcs]
+        decks += [tables.leakage_deck(cell, spec, subckt, TYP, tables.legal_states(spec)),
+                  tables.pin_deck(cell, spec, subckt, TYP, tables.pin_steps(spec, cell_arcs))]
+        for deck in decks:
+            seen |= held(deck)
+    assert seen == set(TUNE_CODES)
+
+
+def test_leakage_is_over_legal_states_only():
+    deck = tables.leakage_deck("sprit_dco_start", START, ".subckt x\n.ends\n", TYP, tables.legal_states(START))
+    assert deck.count("\nop\n") == 20
+    assert {code(s) for s in tables.legal_states(START)} == set(TUNE_CODES)
+
+
+def test_tune_pins_step_between_neighbouring_codes():
+    steps = tables.pin_steps(STAGE, tables.arcs(STAGE))
+    assert {pin for pin, _, _ in steps} == set(tables.TUNE_PINS) and len(steps) == 16
+    for pin, before, after in steps:
+        assert {code(before), code(after)} <= set(TUNE_CODES)
+        assert [p for p in before if before[p] != after[p]] == [pin]
+    assert len(tables.pin_steps(START, tables.arcs(START))) == 32
+    assert len(tables.pin_steps(BIAS, [])) == 8
+
+
+def test_starved_cells_get_the_bias_cell_on_their_own_nodes():
+    fixture = tables.instances("sprit_dco_stage", STAGE).splitlines()[1]
+    assert fixture == "XBIAS t0 t1 t2 t3 vbn vbp vdd 0 sprit_dco_bias"
+    assert "XBIAS" not in tables.instances("sprit_tdc_delay", CELLS["sprit_tdc_delay"])
+
+
+def test_starved_cells_bring_the_bias_cell_along():
+    assert command.needed(["sprit_dco_stage"]) == ["sprit_dco_stage", "sprit_dco_bias"]
+    assert command.needed(["sprit_tdc_delay"]) == ["sprit_tdc_delay"]
+
+
+def test_extracted_bias_cell_must_hold_resistors_as_its_schematic(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = (ROOT / "cells" / "sprit_dco_bias.cdl").read_text()
+    (tmp_path / "bias.spice").write_text("\n".join(line for line in text.splitlines() if " rppd " not in line))
+    with pytest.raises(spice.SimError, match="holds 0 rppd resistors, where its schematic has some"):
+        command.read({"sprit_dco_bias": tmp_path / "bias.spice"}, "sprit_dco_bias")
+    with pytest.raises(spice.SimError, match="no netlist"):
+        command.given(["sprit_dco_bias"], str(tmp_path / "none_{cell}.spice"))
+
+
+def pin_run(end_current=0.0):
+    """A T-pin step at 100 ps: 3 fF at 1.2 V over the 125 ps ramp from 100 ps."""
+    t = np.linspace(0, 4e-9, 801)
+    i = -np.where((t >= 100e-12) & (t < 225e-12), 3e-15 * 1.2 / 125e-12, 0.0)
+    i[-1] = end_current
+    return {"time": t, "i(vt0)": i}
+
+
+@pytest.mark.parametrize("end, fails", [(0.0, False), (8.9e-9, False), (9.1e-9, True)])
+def test_pin_run_settles_or_fails(end, fails):
+    # 1% of 3.6 fC carried over the 4 ns window is 9 nA
+    if fails:
+        with pytest.raises(spice.SimError, match="case p0: input current .* not settled"):
+            tables.measure_pin(pin_run(end), TYP, 100e-12, "i(vt0)", "case p0")
+    else:
+        assert tables.measure_pin(pin_run(end), TYP, 100e-12, "i(vt0)", "case p0") == pytest.approx(3e-15, rel=0.01)
+
+
+def test_missing_pin_run_fails(tmp_path, monkeypatch):
+    steps = tables.pin_steps(STAGE, tables.arcs(STAGE))[:4]
+
+    def fake(folder, text):
+        folder.mkdir(parents=True)
+        for k in (0, 1, 3):
+            data = pin_run()
+            rows = np.column_stack([data["time"], np.zeros(801), data["i(vt0)"]])
+            np.savetxt(folder / f"p{k}.txt", rows, header="time v(t0) i(vt0)", comments="")
+        return 1.0
+
+    monkeypatch.setattr(spice, "run", fake)
+    with pytest.raises(spice.SimError, match="p2.txt: no ngspice output"):
+        tables.run_pins(tmp_path / "pins", "sprit_dco_stage", STAGE, "", TYP, steps)
+
+
+def dco_result(cell_arcs, cell_loads):
+    edges = lambda k: {rising: {"delay": np.full((7, 7), (100 - 10 * k + rising) * 1e-12),
+                               "transition": np.full((7, 7), 50e-12), "energy": np.full((7, 7), 5e-15)}
+                       for rising in (True, False)}
+    caps = {"rise": [3e-15, 3e-15], "fall": [3.1e-15, 3.1e-15]}
+    return {"loads": cell_loads, "arcs": [(arc, edges(k)) for k, arc in enumerate(cell_arcs)],
+            "leakage": [(s, 1e-10) for s in tables.legal_states(STAGE)], "caps": {p: caps for p in STAGE["inputs"]}}
+
+
+def test_dco_liberty_and_verilog(tmp_path):
+    cell_loads = tables.loads(20e-15)
+    bias = {"loads": [], "arcs": [], "leakage": [(s, 1e-4) for s in tables.legal_states(BIAS)],
+            "caps": {p: {"rise": [2.5e-15], "fall": [2.5e-15]} for p in BIAS["inputs"]}}
+    cells = {"sprit_dco_stage": (STAGE, dco_result(tables.arcs(STAGE), cell_loads)), "sprit_dco_bias": (BIAS, bias)}
+    path = tmp_path / "dco.lib"
+    path.write_text(liberty.library(TYP, cells, {c: (4.8, 3.78) for c in cells}, "python -m sprit.characterise"))
+    lib = liberty.read(path)
+    for name, direction in (("sprit_dco_stage", "input"), ("sprit_dco_bias", "output")):
+        for pin in ("VBN", "VBP"):
+            group = lib.get_group("cell", name).get_group("pin", pin)
+            assert group["direction"] == direction and not group.groups and len(group.attributes) == 1
+    bias_cell = lib.get_group("cell", "sprit_dco_bias")
+    assert float(bias_cell.get_group("pin", "T2")["capacitance"]) == pytest.approx(0.0025)
+    assert len(bias_cell.get_groups("leakage_power")) == 5 and "lu_table_template" not in [
+        g.group_name for g in lib.groups if "sprit_dco_bias" in str(g.args)]
+    text = verilog.library({c: CELLS[c] for c in cells}, lib, "python -m sprit.characterise", "x.lib")
+    assert "module sprit_dco_stage (A, T0, T1, T2, T3, Y, VBN, VBP);" in text and "  input VBP;" in text
+    assert "module sprit_dco_bias (T0, T1, T2, T3, VBN, VBP);" in text and "  output VBN;" in text
+    assert "if (T0 == 1'b0 && T1 == 1'b0 && T2 == 1'b0 && T3 == 1'b0) (A => Y) = (0.1010, 0.1000);" in text
+    assert "if (T0 == 1'b1 && T1 == 1'b1 && T2 == 1'b1 && T3 == 1'b1) (A => Y) = (0.0610, 0.0600);" in text
+    assert text.count("(A => Y)") == 5
 
 
 # FUNCTIONS

@@ -141,7 +141,9 @@ def test_master_differences():
 
 def test_netlist_masters(tmp_path):
     assert netlist_masters(NETLIST) == Counter(
-        {"sprit_tdc_delay": 16, "sg13g2_dfrbpq_1": 16, "sprit_clkdrv_8": 1, "sg13g2_tiehi": 1})
+        {"sprit_tdc_delay": 16, "sg13g2_dfrbpq_1": 16, "sprit_clkdrv_8": 1, "sg13g2_tiehi": 1,
+         "sprit_dco_bias": 1, "sprit_dco_start": 1, "sprit_dco_stage": 6, "sg13g2_buf_2": 2,
+         "sg13g2_nand2_1": 1, "sg13g2_inv_1": 6})
 
     with pytest.raises(FileNotFoundError):
         netlist_masters(tmp_path / "missing.v")

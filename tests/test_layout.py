@@ -117,7 +117,7 @@ def test_released_cell_lef_follows_subcircuit(name):
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert pins == CELLS[name]["ports"]
     assert "SITE CoreSite" in text and " BY 3.78 ;" in text
-    subckt = open(f"cells/{name}.cdl").read().split("\n")[0].split()
+    subckt = next(ln for ln in open(f"cells/{name}.cdl").read().split("\n") if ln.startswith(".SUBCKT")).split()
     assert subckt[1] == name and subckt[2:] == CELLS[name]["ports"]
 
 
@@ -180,7 +180,7 @@ def test_lef_label_off_pin_shape_fails():
         lef.macro(cell, ["A", "Y", "VDD", "VSS"], {})
 
 
-def test_library_registers_both_pcells():
+def test_library_registers_every_pcell():
     library = pcells.library()
     assert library.name() == "Sprit"
-    assert sorted(library.layout().pcell_names()) == ["DelayElement", "TaperedDriver"]
+    assert sorted(library.layout().pcell_names()) == ["DelayElement", "DelayStage", "ReplicaBias", "TaperedDriver"]

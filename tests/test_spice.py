@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from sprit.characterise import spice as S
+from sprit.library import CELLS
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 PORTS = ["A", "Y", "VDD", "VSS"]
@@ -143,3 +144,53 @@ def test_two_subcircuits_of_one_name_raise(tmp_path):
     (tmp_path / "cell.spice").write_text(text + text)
     with pytest.raises(S.SimError, match="2 subcircuits"):
         S.netlist(tmp_path / "cell.spice", "sprit_tdc_delay", PORTS)
+
+
+# KIT RESISTORS
+
+BIAS_PORTS = ["T0", "VBN", "VDD", "VSS"]
+RESISTOR = "XR0 VDD VBN VSS rppd w={res_width:.2f}u l={res_length:.2f}u m=1 b=0".format(
+    **CELLS["sprit_dco_bias"]["params"])
+BIAS = f"""* a schematic resistor and an extracted one
+.SUBCKT bias T0 VBN VDD VSS
+{RESISTOR}
+MN0 VBN VBN VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
+MP0 VBN T0 VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+X9 VBN VBN__x VSS__y rppd l=10u w=0.5u postsim=1
+.ENDS
+"""
+
+
+def bias(tmp_path, text=BIAS):
+    (tmp_path / "bias.cdl").write_text(text)
+    return tmp_path / "bias.cdl"
+
+
+def test_rppd_resistors_are_read(tmp_path):
+    text = S.netlist(bias(tmp_path), "bias", BIAS_PORTS, True)
+    assert RESISTOR in text and "X9 VBN VBN__x VSS__y rppd l=10u w=0.5u postsim=1" in text and S.holds_rppd(text)
+
+
+@pytest.mark.parametrize("new, match", [
+    ("XR0 VDD VBN VSS rppd w=0.50u l=20.0#0u m=1 b=0", "garbled number"),
+    ("XR0 VDD VBN VSS rppd w=0.50u m=1 b=0", "garbled resistor"),
+    ("XR0 VDD VBN VSS rppd w=0.50u l=20.00u m b=0", "garbled resistor"),
+    ("XR0 VDD VBN rppd w=0.50u l=20.00u m=1 b=0", "unexpected line"),
+    ("XR0 VDD VBN VSS rhigh w=0.50u l=20.00u m=1 b=0", "unexpected line"),
+    ("RR0 VDD VBN VSS rppd w=0.50u l=20.00u m=1 b=0", "unexpected line"),
+])
+def test_garbled_rppd_raises(tmp_path, new, match):
+    with pytest.raises(S.SimError, match=match):
+        S.netlist(bias(tmp_path, BIAS.replace(RESISTOR, new)), "bias", BIAS_PORTS, True)
+
+
+def test_missing_rppd_raises(tmp_path):
+    text = "\n".join(line for line in BIAS.splitlines() if " rppd " not in line)
+    with pytest.raises(S.SimError, match="holds 0 rppd resistors, where its schematic has some"):
+        S.netlist(bias(tmp_path, text), "bias", BIAS_PORTS, True)
+
+
+def test_rppd_where_the_schematic_has_none_raises(tmp_path):
+    assert S.holds_rppd(S.netlist(bias(tmp_path), "bias", BIAS_PORTS, None))
+    with pytest.raises(S.SimError, match="holds 2 rppd resistors, where its schematic has none"):
+        S.netlist(bias(tmp_path), "bias", BIAS_PORTS)

@@ -13,7 +13,23 @@ from sprit.library import CELLS
 COMMAND = "python -m sprit.characterise"
 CONFIG = Path("signoff/sprit.toml")
 EXTRACTED = Path("build/extracted")
+SCHEMATIC = "cells/{cell}.cdl"
 TYPICAL = "typ_1p20V_25C"
+
+
+def needed(cells):
+    """The cells to extract: those named, and the bias cell where one of them has bias pins."""
+    extra = [tables.BIAS_CELL] if any(CELLS[c].get("bias") for c in cells) and tables.BIAS_CELL not in cells else []
+    return list(cells) + extra
+
+
+def given(cells, pattern):
+    """Netlists named by a path pattern with {cell}, in place of a fresh extraction."""
+    paths = {c: Path(pattern.replace("{cell}", c)) for c in cells}
+    missing = [str(p) for p in paths.values() if not p.is_file()]
+    if missing:
+        raise spice.SimError(f"no netlist {', '.join(missing)}")
+    return paths
 
 
 def extract(cells, out):
@@ -31,18 +47,30 @@ def extract(cells, out):
     return paths
 
 
+def read(netlists, cell):
+    """A cell's netlist for the decks, holding rppd resistors where its schematic does. The layout may draw one
+    resistor of the schematic in pieces, so their number is LVS's to compare."""
+    ports = CELLS[cell]["ports"]
+    wanted = spice.holds_rppd(spice.netlist(SCHEMATIC.format(cell=cell), cell, ports, None))
+    return spice.netlist(netlists[cell], cell, ports, wanted)
+
+
 def characterise(cells, corners, netlists, out, workers):
     """{corner: {cell: (spec, result)}} and the log lines of every table."""
     jobs, plan = {}, {}
     for cell in cells:
         spec = CELLS[cell]
-        subckt = spice.netlist(netlists[cell], cell, spec["ports"])
-        cell_loads = tables.loads(spec["max_load_ff"] * 1e-15)
-        plan[cell] = (spec, cell_loads, tables.arcs(spec))
+        subckt = read(netlists, cell) + (read(netlists, tables.BIAS_CELL) if spec.get("bias") else "")
+        cell_arcs = tables.arcs(spec)
+        cell_loads = tables.loads(spec["max_load_ff"] * 1e-15) if cell_arcs else []
+        steps = tables.pin_steps(spec, cell_arcs)
+        plan[cell] = (spec, cell_loads, cell_arcs)
         for c in corners.values():
             base = out / "runs" / c.name / cell
             jobs[cell, c.name, "leakage"] = partial(tables.run_leakage, base / "leakage", cell, spec, subckt, c)
-            for arc in plan[cell][2]:
+            if steps:
+                jobs[cell, c.name, "pins"] = partial(tables.run_pins, base / "pins", cell, spec, subckt, c, steps)
+            for arc in cell_arcs:
                 for rising in (True, False):
                     edge = "rise" if rising else "fall"
                     jobs[cell, c.name, arc.name, edge] = partial(
@@ -58,6 +86,11 @@ def characterise(cells, corners, netlists, out, workers):
                       "caps": {p: {"rise": [], "fall": []} for p in spec["inputs"]}}
             log.append(f"{c.name} {cell} leakage: {len(result['leakage'])} states,"
                        f" {done[cell, c.name, 'leakage']['wall']:.1f} s")
+            if (cell, c.name, "pins") in done:
+                r = done[cell, c.name, "pins"]
+                result["caps"].update(r["caps"])
+                runs += r["runs"]
+                log.append(f"{c.name} {cell} pins {' '.join(r['caps'])}: {r['runs']} runs, {r['wall']:.1f} s")
             for arc in cell_arcs:
                 edges = {}
                 for rising in (True, False):
@@ -72,7 +105,7 @@ def characterise(cells, corners, netlists, out, workers):
                                f" {r['wall']:.1f} s")
                 result["arcs"].append((arc, edges))
             results[c.name][cell] = (spec, result)
-    log.append(f"{runs} transient runs in {sum('runs' in line for line in log)} tables")
+    log.append(f"{runs} transient runs in {sum(' runs, ' in line for line in log)} decks")
     return results, log
 
 
@@ -82,12 +115,16 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*", default=list(CELLS), help="cells of sprit.library (default: all)")
     ap.add_argument("--out", type=Path, default=Path("build"), help="build folder (default build)")
     ap.add_argument("-j", type=int, default=0, help="ngspice processes at once (default: nproc)")
+    ap.add_argument("--netlists", metavar="PATTERN",
+                    help="characterise these netlists and extract nothing, e.g. build/h3/extracted/{cell}.spice")
     args = ap.parse_args(argv)
     unknown = [c for c in args.cells if c not in CELLS]
     if unknown:
         ap.error(f"not in sprit.library: {', '.join(unknown)}")
     if args.j < 0:
         ap.error("-j must be at least 1")
+    if args.netlists is not None and "{cell}" not in args.netlists:
+        ap.error("--netlists needs {cell} in its path")
     command = " ".join([COMMAND] + [shlex.quote(c) for c in args.cells if args.cells != list(CELLS)])
 
     start = time.perf_counter()
@@ -96,7 +133,7 @@ def main(argv=None):
     corners = spice.locked_corners()
     spice.corner(TYPICAL)
     sizes = liberty.lef_sizes(args.out / "views" / "lef" / "sprit.lef")
-    netlists = extract(args.cells, work)
+    netlists = given(needed(args.cells), args.netlists) if args.netlists else extract(needed(args.cells), work)
     results, log = characterise(args.cells, corners, netlists, work, args.j or None)
 
     libs = args.out / "views" / "lib"
@@ -108,7 +145,8 @@ def main(argv=None):
     (args.out / "views" / "verilog").mkdir(parents=True, exist_ok=True)
     (args.out / "views" / "verilog" / "sprit.v").write_text(text)
 
-    log.append(f"wall time {time.perf_counter() - start:.1f} s, extraction included, with"
+    extraction = "no extraction" if args.netlists else "extraction included"
+    log.append(f"wall time {time.perf_counter() - start:.1f} s, {extraction}, with"
                f" {args.j or len(os.sched_getaffinity(0))} ngspice processes at once")
     (work / "log.txt").write_text("\n".join(log) + "\n")
     print("\n".join(log))

@@ -85,13 +85,21 @@ def input_pin(pin, caps, max_transition):
         Attribute("max_transition", number(max_transition / NS))])
 
 
+def bias_pins(spec):
+    """VBN and VBP carry no signal: a direction alone, input on the starved cells and output on the bias cell."""
+    return ([Group("pin", [p], [Attribute("direction", "input")]) for p in spec.get("bias", [])]
+            + [Group("pin", [p], [Attribute("direction", "output")]) for p in spec.get("bias_outputs", [])])
+
+
 def cell_group(name, spec, area, result):
     """result: {"loads", "arcs": [(arc, {True: tables, False: tables})], "leakage": [(state, W)], "caps"}."""
     template = f"delay_{name}"
+    if not result["leakage"]:
+        raise SimError(f"{name}: no leakage state")
     leakage = [Group("leakage_power", [], [
         Attribute("when", EscapedString(" & ".join(p if v else f"!{p}" for p, v in state.items()))),
         Attribute("value", number(watts / PW))]) for state, watts in result["leakage"]]
-    pins = [input_pin(p, result["caps"][p], SLEWS[-1]) for p in spec["inputs"]]
+    pins = [input_pin(p, result["caps"][p], SLEWS[-1]) for p in spec["inputs"]] + bias_pins(spec)
     for pin, function in spec["outputs"].items():
         groups = []
         for arc, edges in result["arcs"]:
@@ -134,7 +142,8 @@ def library(corner, cells, sizes, command):
         Attribute("voltage", number(corner.vdd))])]
     attributes = header(corner)
     for name, (spec, result) in cells.items():
-        groups += templates(name, result["loads"])
+        if result["arcs"]:
+            groups += templates(name, result["loads"])
     for name, (spec, result) in cells.items():
         if name not in sizes:
             raise SimError(f"{name} has no SIZE in the LEF")
@@ -157,14 +166,16 @@ def read(path):
         raise SimError(f"{path}: unreadable Liberty ({e})") from None
 
 
-def delay_table(lib, cell, pin, related, kind, where=""):
-    """(slews in s, loads in F, values in s) of one delay or transition table; where names the file in errors."""
+def delay_table(lib, cell, pin, related, kind, where="", when=""):
+    """(slews in s, loads in F, values in s) of one delay or transition table, of the timing group with this
+    `when` (none: the group without one); where names the file in errors."""
     name = f"{where}: {cell}/{pin} {kind}" if where else f"{cell}/{pin} {kind}"
     try:
         timings = [t for t in lib.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
-                   if t["related_pin"] == related]
+                   if t["related_pin"] == related and (t["when"] or "") == when]
         if len(timings) != 1:
-            raise SimError(f"{name}: {len(timings)} timing groups related to {related}")
+            raise SimError(f"{name}: {len(timings)} timing groups related to {related}"
+                           + f" when {when}" * bool(when))
         group = timings[0].get_group(kind)
         x, y, v = (np.asarray(group.get_array(a), float) for a in ("index_1", "index_2", "values"))
     except (AssertionError, IndexError, KeyError, TypeError, ValueError) as e:
@@ -175,9 +186,9 @@ def delay_table(lib, cell, pin, related, kind, where=""):
     return x * NS, y * PF, v * NS
 
 
-def timing_value(lib, cell, pin, related, kind, point):
+def timing_value(lib, cell, pin, related, kind, point, when=""):
     """One entry of a cell's delay table, in ns, at (slew index, load index)."""
-    values = delay_table(lib, cell, pin, related, kind)[2]
+    values = delay_table(lib, cell, pin, related, kind, when=when)[2]
     try:
         return float(values[point]) / NS
     except IndexError:

@@ -14,6 +14,7 @@ KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sprit.limits.toml"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
+RPPD = "rppd"             # the one kit resistor that a cell netlist may hold
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -87,9 +88,10 @@ def number(text):
     return float(m[1]) * SCALE.get(m[2], 1.0)
 
 
-def netlist(path, cell, ports):
-    """CELL's subcircuit from a flat netlist (signoff extract's CELL.spice or a CDL) as deck text;
-    raises if the file is absent or the subcircuit garbled."""
+def netlist(path, cell, ports, rppd=False):
+    """CELL's subcircuit from a flat netlist (signoff extract's CELL.spice or a CDL) as deck text: MOS devices,
+    rppd resistors (X NODE NODE BODY rppd w= l= ...), wire resistors and capacitors. Raises if the file is absent,
+    the subcircuit garbled, or it holds rppd resistors where rppd is False or none where it is True (None: either)."""
     path = Path(path)
     if not path.is_file():
         raise SimError(f"{path}: no netlist")
@@ -100,7 +102,7 @@ def netlist(path, cell, ports):
         raise SimError(f"{path}: {len(heads)} subcircuits named {cell}")
     if lines[heads[0]][2:] != ports:
         raise SimError(f"{path}: {cell} has ports {lines[heads[0]][2:]}, not {ports}")
-    body, mos = [], set()
+    body, mos, resistors = [], set(), 0
     for ln in lines[heads[0] + 1:]:
         kind = ln[0][0].upper()
         if ln[0].lower().startswith(".ends"):
@@ -113,6 +115,14 @@ def netlist(path, cell, ports):
                 number(v)
             mos.add(ln[5])
             body.append(("X" if kind == "M" else "") + " ".join(ln))
+        elif kind == "X" and len(ln) >= 5 and ln[4] == RPPD:
+            p = dict(x.split("=", 1) for x in ln[5:] if "=" in x)
+            if len(p) != len(ln) - 5 or not {"w", "l"} <= set(p):
+                raise SimError(f"{path}: garbled resistor {' '.join(ln)}")
+            for v in p.values():
+                number(v)
+            resistors += 1
+            body.append(" ".join(ln))
         elif kind in "CR" and len(ln) == 4:
             number(ln[3])
             body.append(" ".join(ln))
@@ -122,7 +132,15 @@ def netlist(path, cell, ports):
         raise SimError(f"{path}: {cell} has no .ends")
     if mos != set(MOS):
         raise SimError(f"{path}: {cell} lacks {set(MOS) - mos}")
+    if rppd is not None and bool(resistors) != rppd:
+        raise SimError(f"{path}: {cell} holds {resistors} rppd resistors, where its schematic has "
+                       + ("some" if rppd else "none"))
     return f".subckt {cell} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends\n"
+
+
+def holds_rppd(text):
+    """Whether a subcircuit of netlist() holds an rppd resistor."""
+    return any(line.split()[4:5] == [RPPD] for line in text.splitlines())
 
 
 # RUNNING

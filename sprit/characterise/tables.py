@@ -7,6 +7,7 @@ import numpy as np
 
 from sprit.characterise import spice
 from sprit.characterise.function import evaluate, parse_function
+from sprit.library import LEGAL_TUNE
 
 SLEWS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9)   # input ramp, 10% to 90%
 MIN_LOAD = 1e-15
@@ -19,6 +20,11 @@ WINDOW_STEPS = 800        # steps in a run, lead and ramp included
 OPTIONS = "chgtol=1e-20 trtol=1 reltol=1e-4"
 SETTLE = 0.01             # output within 1% of VDD of its rail when the window ends
 PIN_POINT = (3, 3)        # (slew, load) indices of the run that gives the pin capacitance
+TUNE_PINS = ("T0", "T1", "T2", "T3")
+BIAS_CELL = "sprit_dco_bias"
+# The bias cell that feeds VBN and VBP of a cell with bias pins, as signoff's `fixture` setting writes it: nodes
+# are named as the cell's ports, so its T0..T3 are the cell's own.
+FIXTURE = f"XBIAS T0 T1 T2 T3 VBN VBP VDD VSS {BIAS_CELL}"
 
 
 @dataclass(frozen=True)
@@ -45,24 +51,54 @@ def loads(max_load):
     return values
 
 
+def legal(spec):
+    """The expression that every simulated input state meets: the thermometer code where a cell has tune pins."""
+    return LEGAL_TUNE if set(TUNE_PINS) <= set(spec["inputs"]) else "1"
+
+
+def legal_states(spec):
+    """Every legal input state, in binary order."""
+    tree = parse_function(legal(spec), spec["inputs"])
+    states = [dict(zip(spec["inputs"], bits)) for bits in itertools.product((0, 1), repeat=len(spec["inputs"]))]
+    return [state for state in states if evaluate(tree, state)]
+
+
 def arcs(spec):
-    """One arc per input, output and side-input state in which the output follows the input; a `when` names
-    the state where more than one state sensitises the arc."""
+    """One arc per input, output and legal side-input state in which the output follows the input; a `when`
+    names the state where more than one state sensitises the arc."""
+    states = legal_states(spec)
     result = []
     for pin, function in spec["outputs"].items():
         tree = parse_function(function, spec["inputs"])
         for related in spec["inputs"]:
-            sides = [i for i in spec["inputs"] if i != related]
             found = []
-            for bits in itertools.product((0, 1), repeat=len(sides)):
-                state = dict(zip(sides, bits))
-                low, high = evaluate(tree, {**state, related: 0}), evaluate(tree, {**state, related: 1})
-                if low != high:
-                    found.append((state, high < low))
+            for low in states:
+                high = {**low, related: 1}
+                if low[related] or high not in states:
+                    continue
+                state = {k: v for k, v in low.items() if k != related}
+                if evaluate(tree, low) != evaluate(tree, high):
+                    found.append((state, evaluate(tree, high) < evaluate(tree, low)))
             for state, inverting in found:
                 when = " & ".join(k if v else f"!{k}" for k, v in state.items()) if len(found) > 1 else ""
                 result.append(Arc(related, pin, inverting, state, when))
     return result
+
+
+def pin_steps(spec, cell_arcs):
+    """(pin, state before, state after) for each input that no arc times, each step between two legal states
+    that moves that pin alone, rising and then falling."""
+    states = legal_states(spec)
+    timed = {arc.related for arc in cell_arcs}
+    steps = []
+    for pin in spec["inputs"]:
+        if pin in timed:
+            continue
+        for low in states:
+            high = {**low, pin: 1}
+            if not low[pin] and high in states:
+                steps += [(pin, low, high), (pin, high, low)]
+    return steps
 
 
 # DECKS
@@ -76,6 +112,15 @@ def header(title, corner, subckt):
             f"VDD vdd 0 {corner.vdd:g}\n")
 
 
+def instances(cell, spec):
+    """The cell under test and, for a cell with bias pins, the bias cell of FIXTURE on the same nodes."""
+    text = f"XDUT {' '.join(node(p) for p in spec['ports'])} {cell}\n"
+    if spec.get("bias"):
+        text += "".join(" ".join(node(word) if word in spec["ports"] else word for word in line.split()) + "\n"
+                        for line in FIXTURE.splitlines())
+    return text
+
+
 def table_deck(cell, spec, subckt, corner, arc, out_rising, cell_loads):
     """One deck that runs the whole slew by load table of one arc and output edge."""
     vdd = corner.vdd
@@ -86,7 +131,7 @@ def table_deck(cell, spec, subckt, corner, arc, out_rising, cell_loads):
     text += f".param slew={SLEWS[0]:g} load={cell_loads[0]:g} start={LEAD_STEPS * SLEWS[0] / STEP_DIVISOR:g}\n"
     text += "".join(f"V{s} {node(s)} 0 {vdd * v:g}\n" for s, v in arc.state.items())
     text += f"V{arc.related} {node(arc.related)} 0 PWL(0 {v0:g} {{start}} {v0:g} {{start+slew/0.8}} {v1:g})\n"
-    text += f"XDUT {' '.join(node(p) for p in spec['ports'])} {cell}\n"
+    text += instances(cell, spec)
     text += "".join(f"CL{p} {node(p)} 0 {{load}}\n" if p == arc.pin else f"CL{p} {node(p)} 0 {cell_loads[0]:g}\n"
                     for p in spec["outputs"])
     probes = f"v({node(arc.related)}) v({node(arc.pin)}) i(vdd) i(v{arc.related.lower()})"
@@ -104,15 +149,30 @@ def leakage_deck(cell, spec, subckt, corner, states):
     vdd = corner.vdd
     text = header(f"sprit.characterise {cell} {corner.name} leakage", corner, subckt)
     text += "".join(f"V{p} {node(p)} 0 0\n" for p in spec["inputs"])
-    text += f"XDUT {' '.join(node(p) for p in spec['ports'])} {cell}\n.control\n"
+    text += instances(cell, spec) + ".control\n"
     for state in states:
         text += "".join(f"alter V{p} dc={vdd * v:g}\n" for p, v in state.items()) + "op\nprint i(VDD)\n"
         text += "".join(f"print i(V{p})\n" for p in spec["inputs"])
     return text + ".endc\n.end\n"
 
 
-def legal_states(spec):
-    return [dict(zip(spec["inputs"], bits)) for bits in itertools.product((0, 1), repeat=len(spec["inputs"]))]
+def pin_deck(cell, spec, subckt, corner, steps):
+    """One deck that steps each input of steps (from pin_steps) at the pin point's slew, one run a step."""
+    vdd, slew = corner.vdd, SLEWS[PIN_POINT[0]]
+    step = slew / STEP_DIVISOR
+    text = header(f"sprit.characterise {cell} {corner.name} pins", corner, subckt)
+    text += f".param slew={slew:g} start={LEAD_STEPS * step:g}\n"
+    text += "".join(f".param lo_{node(p)}=0 hi_{node(p)}=0\n" for p in spec["inputs"])
+    text += "".join(f"V{p} {node(p)} 0 PWL(0 {{lo_{node(p)}}} {{start}} {{lo_{node(p)}}} {{start+slew/0.8}} "
+                    f"{{hi_{node(p)}}})\n" for p in spec["inputs"])
+    text += instances(cell, spec)
+    text += f".option {OPTIONS}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    for k, (pin, before, after) in enumerate(steps):
+        text += "".join(f"alterparam lo_{node(p)}={vdd * before[p]:g}\nalterparam hi_{node(p)}={vdd * after[p]:g}\n"
+                        for p in spec["inputs"])
+        text += (f"reset\ntran {step:g} {WINDOW_STEPS * step:g} 0 {step:g}\n"
+                 f"wrdata p{k}.txt v({node(pin)}) i(v{pin.lower()})\ndestroy all\n")
+    return text + ".endc\n.end\n"
 
 
 # MEASUREMENT
@@ -151,6 +211,32 @@ def run_table(folder, cell, spec, subckt, corner, arc, out_rising, cell_loads):
             table[k][i, j] = m[k]
         points += m["points"]
     return {"tables": table, "points": points, "wall": wall}
+
+
+def measure_pin(data, corner, slew, source, where):
+    """Charge over swing of one step of an input. The run has settled when the source's current at the end,
+    carried over another whole window, would add less than SETTLE to the charge."""
+    t, current = data["time"], data[source]
+    stop = WINDOW_STEPS * slew / STEP_DIVISOR
+    charge = abs(spice.charge(t, current, 0, stop) - current[0] * stop)
+    if not abs(current[-1] - current[0]) * stop < SETTLE * charge:
+        raise spice.SimError(f"{where}: input current {current[-1]:.4g} A at the end, not settled within"
+                             f" {WINDOW_STEPS} steps of {slew / STEP_DIVISOR:g} s")
+    return charge / corner.vdd
+
+
+def run_pins(folder, cell, spec, subckt, corner, steps):
+    """Capacitance of each input of steps: {pin: {"rise": [F], "fall": [F]}} in the order of steps."""
+    folder = Path(folder)
+    wall = spice.run(folder, pin_deck(cell, spec, subckt, corner, steps))
+    caps = {}
+    for k, (pin, before, after) in enumerate(steps):
+        source = f"i(v{pin.lower()})"
+        data = spice.read_table(folder / f"p{k}.txt", ["time", source])
+        edge = "rise" if after[pin] else "fall"
+        value = measure_pin(data, corner, SLEWS[PIN_POINT[0]], source, f"{folder}/deck.cir p{k}")
+        caps.setdefault(pin, {"rise": [], "fall": []})[edge].append(value)
+    return {"caps": caps, "runs": len(steps), "wall": wall}
 
 
 PRINTED = re.compile(r"^i\((v\w+)\) = (\S+)$", re.M | re.I)

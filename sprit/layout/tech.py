@@ -17,6 +17,9 @@ LAYERS = {
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 # section 5.5 Activ
@@ -55,6 +58,31 @@ NWELL_TIE_ENCLOSURE = 0.24      # NW.e
 PSD_PGATE_ENCLOSURE = 0.30      # pSD.i
 PSD_NGATE_SPACE = 0.30          # pSD.j
 PSD_NACT_NWELL_SPACE = 0.03     # pSD.d1
+
+# SalBlock, EXTBlock and the rppd resistor; pSD from section 5.10
+SAL_WIDTH = 0.42            # Sal.a
+SAL_SPACE = 0.42            # Sal.b
+SAL_EXTENSION = 0.20        # Sal.c
+SAL_SPACE_UNRELATED = 0.20  # Sal.d
+EXTB_WIDTH = 0.31           # EXTB.a
+EXTB_SPACE = 0.31           # EXTB.b
+PSD_WIDTH = 0.31            # pSD.a
+PSD_SPACE = 0.31            # pSD.b
+RPPD_WIDTH = 0.50           # Rppd.a
+RPPD_PSD_ENCLOSURE = 0.18   # Rppd.b
+RPPD_SAL_CONT = 0.20        # Rppd.c, exact
+RPPD_EXTB_ENCLOSURE = 0.18  # Rppd.d
+RPPD_LENGTH = 0.50          # Rppd.e
+
+# sections 5.16, 5.17 and 5.19
+M1_WIDE_SPACE = 0.22        # M1.e, beside a line wider than 0.3 um over more than 1 um
+VIA1_SPACE = 0.22           # V1.b
+VIA1_M1_ENCLOSURE = 0.01    # V1.c
+VIA1_M1_ENDCAP = 0.05       # V1.c1
+VIA1_M2_ENCLOSURE = 0.005   # M2.c
+VIA1_M2_ENDCAP = 0.05       # M2.c1
+M2_SPACE = 0.21             # Mn.b
+M2_AREA = 0.144             # M2.d
 
 # smallest contacted finger: one contact with its Activ enclosure
 MIN_FINGER = CONT_SIZE + 2 * CONT_ACT_ENCLOSURE

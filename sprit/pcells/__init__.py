@@ -1,9 +1,12 @@
 import klayout.db as db
 
 from .delay_element import DelayElement
+from .delay_stage import DelayStage
+from .replica_bias import ReplicaBias
 from .tapered_driver import TaperedDriver
 
-PCELLS = {"DelayElement": DelayElement, "TaperedDriver": TaperedDriver}
+PCELLS = {"DelayElement": DelayElement, "TaperedDriver": TaperedDriver, "DelayStage": DelayStage,
+          "ReplicaBias": ReplicaBias}
 
 
 class SpritLibrary(db.Library):

@@ -1,4 +1,4 @@
-/* Written by `python -m sprit.characterise` from ngspice runs on the netlists of signoff extract. */
+/* Written by `python -m sprit.characterise sprit_tdc_delay sprit_clkdrv_8` from ngspice runs on the netlists of signoff extract. */
 library (sprit_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);

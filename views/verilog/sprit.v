@@ -1,4 +1,4 @@
-// Written by `python -m sprit.characterise` from the cell table, with delays from sprit_typ_1p20V_25C.lib.
+// Written by `python -m sprit.characterise sprit_tdc_delay sprit_clkdrv_8` from the cell table, with delays from sprit_typ_1p20V_25C.lib.
 `timescale 1ns/1ps
 
 `celldefine

@@ -13,16 +13,19 @@ Two commands do all set-up on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment `.venv`, draws every cell (`build/gds`, `build/views/lef`), characterises it (`build/views/lib`, `build/views/verilog`) and places and routes the demonstrator (`build/demo`) |
+| `make` | creates the virtual environment `.venv`, draws every cell (`build/gds`, `build/views/lef`), characterises sprit_tdc_delay and sprit_clkdrv_8 (`build/views/lib`, `build/views/verilog`; the DCO cells are not characterised yet) and places and routes the demonstrator (`build/demo`) |
 | `make check` | everything `make` does, then `signoff run signoff/sprit.toml` whole, then pytest, then fails if the build left any file that git sees |
 
 `klayout -e -rm sprit/klayout_macro.py` opens KLayout with the PCell library "Sprit"
-(DelayElement, TaperedDriver) loaded. `make lib` runs the characteriser, `python -m sprit.characterise`:
+(DelayElement, TaperedDriver, DelayStage, ReplicaBias) loaded. `make lib` runs the characteriser, `python -m sprit.characterise`:
 `signoff extract` of every cell with resistance and capacitance, then ngspice at the two locked corners,
 then Liberty and Verilog under `build/views` (method in `doc/characterisation.rst`). `make views` copies
 the rebuilt LEF, Liberty and Verilog over `views/` after a green run; commit them with the change
 that moved them. The flow reads the committed typical Liberty. `.ci/run` installs what is missing and runs `make check`. `python -m sprit.cdlcheck` compares
-every device of each CDL with the stage sizes of its PCell (fingers, total width, length); pytest runs it.
+every device of each CDL with the stage sizes of its PCell (fingers, total width, length), and each CDL
+that `python -m sprit.schematic` writes (the DCO cells) with the generator's output; pytest runs it.
+`make demo-benches` runs the dco and tune benches on the extracted routed block (`signoff/demo.toml`);
+they take about an hour a corner each, so they are not part of `make check`.
 
 ## Tools
 
@@ -44,6 +47,9 @@ Areas are signoff's `CELL.area_um2` figures from `make check`.
 |---|---|---|---|
 | sprit_tdc_delay | 9.07 | sg13g2_inv_1 | 5.44 |
 | sprit_clkdrv_8 | 25.40 | sg13g2_buf_8 | 23.59 |
+| sprit_dco_stage | 116.12 | none | |
+| sprit_dco_start | 154.22 | none | |
+| sprit_dco_bias | 723.95 | none | |
 
 | characterisation (`make lib`) | figure |
 |---|---|
@@ -59,8 +65,25 @@ Areas are signoff's `CELL.area_um2` figures from `make check`.
 | drv8 | fall_ratio | 1.019 | 1.011 | at most 1.05 |
 | drv8 | cin_ratio | 0.922 | 0.921 | at most 1.0 |
 | drv8 | skew_pct | 0.59 % | 0.21 % | at most 2 % |
+| stage | start_mismatch_pct | 0.39 % | 0.44 % | at most 5 % |
+| bias | balance_pct | 1.12 % | 3.57 % | at most 5 % |
+| bias | step1_pct to step4_pct | 81.7 % to 87.7 % | 76.9 % to 84.4 % | at least 50 % |
 
-Bench figures are from `signoff sim signoff/sprit.toml delay drv8` on 2026-12-20, the same as in
+The DCO in the routed block, from the dco deck split into one run a code (six `signoff sim` runs of
+the extracted block, 2026-12-20, not part of `make check`):
+
+| figure | typ_1p20V_25C | slow_1p08V_125C | limit |
+|---|---|---|---|
+| f at codes 0 to 4 | 0.168, 0.301, 0.413, 0.502, 0.575 GHz | 0.127, 0.218, 0.290, 0.346, 0.392 GHz | |
+| steps 1 to 4 | 79.2, 36.9, 21.5, 14.7 % | 71.3, 33.3, 19.4, 13.3 % | at least 1 % |
+| range | 3.42 | 3.09 | at least 2.0 |
+| f at code 4 | 0.575 GHz | 0.392 GHz | at least 1.3 (typ), 0.8 (slow); not met |
+| reference ring (sg13g2_nand2_1 and six sg13g2_inv_1) | 2.25 GHz | 1.40 GHz | |
+
+The ring nodes of the routed block carry 8 fF to 26 fF of wire each, where the stage bench assumes
+3 fF, which is why the ring reaches less than half the frequency that the stage delays give.
+
+Bench figures are from `signoff sim signoff/sprit.toml delay drv8 stage bias` on 2026-12-20, the same as in
 `make check`. The drv8 bench extracts sg13g2_buf_8 without resistance, since `parasitics` reaches
 only the library's own cells, so its ratios lean against sprit_clkdrv_8 by about 1.2%; with buf_8
 in RC too the ratios are 0.957 and 1.005 at typ ("sprit_clkdrv_8 sizing", section "After
