@@ -1,7 +1,7 @@
 * DCO code steps with the ring running, chained in one transient, on sprit_demo
-* One transient a corner. About 6,700 time points at about 0.3 s each on the RC-extracted block, so about
-* 35 minutes a corner on one core; too slow for CI, so this bench runs by make demo-benches (signoff/demo.toml).
-* Not yet run on the extracted block; the segments below were sized from pre-layout periods.
+* One transient a corner of about 220 ns, about 11,000 time points at about 0.3 s each on the RC-extracted
+* block, so about an hour a corner on one core; too slow for CI, so this bench runs by make demo-benches
+* (signoff/demo.toml). Not yet run on the extracted block with these segments.
 
 * The maximum time step is a 34th of the shortest period (code 4 at typ), which makes a period at
 * most 1% long (12 (tmax/period)^2, fitted to runs at 1 to 40 ps); the error is nearly the same for
@@ -12,16 +12,17 @@
 .param cout=20f                  $ load on DCO_OUT and REF_OUT
 
 * Each segment holds 10 ns of settling and four settled periods of its last code at the slow
-* corner. A step that has not settled within its segment has no settled window, so the script
-* fails it: the bench can read a settling time up to about 10 ns, half the 20 ns limit, and a
-* slower step fails rather than passes. Pre-layout steps settled within 7 ns.
-.param step01={enable+22n}       $ code 0 to 1
-.param step10={step01+18n}       $ code 1 to 0
-.param step04={step10+24n}       $ code 0 to 4
-.param step40={step04+15n}       $ code 4 to 0
-.param step03={step40+24n}       $ code 0 to 3, which is not judged
-.param step34={step03+15n}       $ code 3 to 4
-.param stop={step34+15n}
+* corner on the extracted block (code 0: 7.9 ns, code 1: 4.6 ns, code 3: 2.9 ns, code 4: 2.6 ns,
+* from the dco bench). A step that has not settled within its segment has no settled window, so the
+* script fails it: the bench can read a settling time up to about 10 ns, half the 20 ns limit, and
+* a slower step fails rather than passes.
+.param step01={enable+42n}       $ code 0 to 1
+.param step10={step01+29n}       $ code 1 to 0
+.param step04={step10+42n}       $ code 0 to 4
+.param step40={step04+21n}       $ code 4 to 0
+.param step03={step40+42n}       $ code 0 to 3, which is not judged
+.param step34={step03+22n}       $ code 3 to 4
+.param stop={step34+21n}
 
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 {enable} 0 {enable+edge} {vdd})

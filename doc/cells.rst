@@ -38,7 +38,7 @@ Ports are listed in the order of the cell's subcircuit line, which the LEF follo
      - replica bias for the starved stages
      - T0 T1 T2 T3 VBN VBP VDD VSS
      - ReplicaBias
-     - drawn (192.0 um), clean in drc, abutment, lvs, pex, lef and original; no logic, the bias
+     - drawn (191.52 um), clean in drc, abutment, lvs, pex, lef and original; no logic, the bias
        bench stands in
    * - sprit_pfd, sprit_tdc_dff, sprit_tdc_end, sprit_clkdrv_4, sprit_clkdrv_16
      - see the plan's cell table

@@ -234,3 +234,98 @@ both cells and on planted cases (one finger more, 10 nm more width or length, a 
 garbled line). The draw's other survivors need no row. Source and drain swaps and a dropped tap
 contact give the same circuit, and a rail moved 10 nm off centre forms no notch and keeps every
 rule.
+
+After the DCO landing
+---------------------
+
+The DCO landing changed the plan in six places: the stage's base pull-down leg sits behind an
+always-on transmission gate, the dco and tune benches run outside CI, the DCO cells are not
+characterised, the demonstrator's power grid has no TopMetal1 stripes over the core, the bias cell
+runs long horizontal Metal2 straps, and the routed DCO misses its frequency limits. One fresh
+reviewer read the changed plan and the built files and worked cases with short ngspice runs and
+arithmetic on 2026-12-21. Its decks are not in this repository. It did not check dynamic IR drop,
+any TDC figure, a ring stacked over several rows, or why the block's extraction shows almost no
+resistance along the rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The dco and tune rows cannot be judged by signoff while their benches run only by ``make
+       demo-benches`` (``signoff sim``), so no release can be cut. Two routes of the same design
+       gave 0.575 and 0.655 GHz at code 4 at typ (mean ring-net capacitance 22.1 and 17.7 fF), so a
+       figure measured once does not hold for the route that CI builds.
+     - high
+     - Make the dco bench cheap enough for CI (leaving out the rail resistance made it 1.6 times
+       faster and moved the frequency by 0.4%), and check each ring net's extracted capacitance in
+       CI, which takes seconds.
+     - Not done. Pending as ``sprit:spec:dco_*``.
+   * - 20
+     - The tune bench as first written could not pass on the routed block: its code-0 segments of
+       22 to 24 ns held fewer than the four whole periods that ``tune.py`` needs (routed code-0
+       periods 5.95 ns at typ, 7.88 ns at slow).
+     - high
+     - Segments sized from the routed periods (about 220 ns a chain), stated in the deck.
+     - ``benches/tune.sp`` now holds those segments; not run again. Its first run stopped with "2
+       whole periods, and 4 are needed".
+   * - 21
+     - The ring cannot reach 1.3 GHz with routed wire. A ring of the extracted cells gives 1.386 GHz
+       at typ and code 4 with 3 fF a node, and 0.648 GHz (typ) and 0.441 GHz (slow) with 17 fF, so
+       1.3 GHz allows at most about 3.8 fF of wire a node. The routed nets carry 8 to 27 fF, mostly
+       coupling to T0 to T3, VBN and VBP. A and Y sit mid-cell, so no order in one row gives a hop
+       under about 24 um.
+     - high
+     - Leave the plan's "DCO in one row": a ring over several rows with every hop at most two
+       rows, tune and bias nets kept off the ring tracks, and a checked wire budget for each ring
+       node.
+     - Not done. ``dco_fmax_typ`` and ``dco_fmax_slow`` stand pending with 0.575 and 0.392 GHz.
+   * - 22
+     - A power grid's via stack puts a Metal2 pad 0.145 um either side of the rail centre, so cell
+       Metal2 closer than 0.355 um to an edge breaks M2.b. The plan keeps the bias pins 0.3 um
+       inside. With the platform's own grid a stage is hit by about one stripe in three, wherever
+       it is placed.
+     - high
+     - Keep every cell Metal2, the bias pins included, at least 0.36 um from the top and bottom
+       edges, then restore the platform's stripes.
+     - Not done. ``demo/pdn.tcl`` leaves the stripes out for now.
+   * - 23
+     - With the rails fed only at their two ends, PSM gives 134 mV of static drop at the bias cell.
+       Its Metal1 sheet resistance is ten times the LEF's, so about 13 mV when scaled; no bench can
+       see it, because the block's extraction shows almost no resistance along the rails.
+     - medium
+     - Restore the stripes (finding 22).
+     - Not done.
+   * - 24
+     - The window rule is what fails, not the table range: at code 0, slow, 10 ps input, the
+       output settles to 1% at 407 ps with 1 fF and 1,767 ps with 30 fF, against 400 ps.
+     - medium
+     - Set the step from the output's settling time, keeping 800 steps a window (a 5 ps step moved
+       the delay by at most 0.13 ps against 0.5 ps).
+     - Not done. Pending as ``sprit:logic:sprit_dco_*``.
+   * - 25
+     - Even with finding 24 fixed, the DCO tables take about 59 minutes on 2 cores with ideal VBN
+       and VBP (3 to 4 times faster than the bias cell in every deck, delays within 1%), against 18
+       minutes for the whole library.
+     - medium
+     - Fewer runs or a changed budget; decided with the characteriser.
+     - Not done.
+   * - 26
+     - The bias cell's horizontal Metal2 straps block the kit's vertical Metal2 over 174 um of the
+       row, and VBN and VBP couple by 66 fF in the routed block.
+     - low
+     - Straps in fewer places or over a narrower span.
+     - Not done.
+   * - 27
+     - The always-on gate in front of the stage's base leg is sound (``start_match`` 0.39% and
+       0.44%), but the plan still ties the base gate to VBN, and the replica's base leg keeps its
+       gate on VBN.
+     - low
+     - Say so in the plan when it is next changed.
+     - ``start_match`` in ``make check``.
+

@@ -438,7 +438,7 @@ its own switched gates to the charge drawn from the lines. This was reasoned, no
 After extraction
 ----------------
 
-The drawn cell (192.0 um wide, with the sizes above) was extracted with resistance and simulated in
+The drawn cell (191.52 um wide, with the sizes above) was extracted with resistance and simulated in
 the bias bench: ``signoff sim signoff/sprit.toml bias`` on 2026-12-20.
 
 .. list-table::

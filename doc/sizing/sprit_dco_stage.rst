@@ -236,9 +236,8 @@ start stage with EN = 1. With it the two cells match by construction. The bench 
 0.011% at both corners. The stage also gets faster at low codes, which the figures above include.
 In two runs of the bench at typ with res_length 26 um and no decoupling (``try_bench.py`` in
 ``build/h4``), the stage's code-0 fall went from 175.3 ps to 152.5 ps with the change, and its
-code-4 fall from 50.4 ps to 49.9 ps. The change is in the CDL generator
-(``sprit/schematic/starved.py``, the stage branch of ``delay_stage``) and in the stage PCell. It is
-not made in the repository.
+code-4 fall from 50.4 ps to 49.9 ps. The change is made in the CDL generator
+(``sprit/schematic/starved.py``, the stage branch of ``delay_stage``) and in the stage PCell.
 
 After extraction
 ----------------
